@@ -1,0 +1,34 @@
+* class-ab feedforward stage from n1 into the pass gate
+.subckt mf2 vin vss n1 pg cal cal_b nb
+
+* push, unbounded as n1 rises
+XMi push n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one ea1 load unit, 0.25 uA at the balanced n1
+XMpd push push vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpo1 pg push vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies, 0.5 uA idle
+XMpo2 pg push vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pull, unbounded as n1 falls
+* q follows n1 through cb and rests at the replica level qr, so the idle pull current is set by
+* the replica while a fast fall of n1 turns Mq hard on. A follower-driven pmos needed 1.93 V of
+* stack at slow_cold and does not fit under 1.65 V. The tie to qr is a weak-inversion mos whose
+* gate drive comes from a bias current, because a leakage pseudo-resistor lost to gmin and to
+* junction leakage and moved by decades over temperature.
+XCb q n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, five times the gate at q
+XMq pull q vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the replica, 0.25 uA idle
+XMnd pull pull vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMno1 pg pull vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two copies, 0.5 uA idle
+XMno2 pg pull vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica level for q
+XMqr qr qr vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMqs qr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA from nb
+XMqb q tie qr vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 250 MOhm, a few kHz with cb
+XMqd tie tie qr vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the tie's gate drive from its current
+XMqi tie nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 25 nA
+
+* held off in calibration, q reset to its rest level
+XMsp push cal_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsn pull cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsq q cal_b qr vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends mf2

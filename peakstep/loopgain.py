@@ -1,0 +1,89 @@
+"""Phase margin from the two ac runs of the loop bench (Tian's method)."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_complex(path, count):
+    """Rows of wrdata output: frequency, then real and imaginary part of each of count vectors."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            words = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(words) != 3 * count:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {3 * count}")
+        if any(math.isnan(word) for word in words):
+            raise MeasureError(f"{path}:{number}: nan")
+        rows.append((words[0], [complex(words[3 * k + 1], words[3 * k + 2]) for k in range(count)]))
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two frequencies")
+    return rows
+
+
+def loop_gain(voltage_rows, current_rows):
+    """T(f) from a series voltage probe (return side x, forward side y) and a current probe into x.
+
+    voltage run: v(x), v(y); current run: i(vprobe), the probe's + terminal on y.
+    """
+    if [f for f, _ in voltage_rows] != [f for f, _ in current_rows]:
+        raise MeasureError("the two runs have different frequencies")
+    result = []
+    for (frequency, (returned, forward)), (_, (probe_current,)) in zip(voltage_rows, current_rows):
+        if forward == 0 or probe_current == 0:
+            raise MeasureError(f"zero forward signal at {frequency:g} Hz")
+        voltage_ratio = -returned / forward
+        forward_current = -probe_current
+        current_ratio = (1 - forward_current) / forward_current
+        result.append((frequency, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)))
+    return result
+
+
+def margins(gain):
+    """DC gain in dB, crossover in Hz and phase margin in degrees at the first unity crossing."""
+    phase, previous, unwrapped = [], None, 0.0
+    for _, value in gain:
+        angle = math.degrees(math.atan2(value.imag, value.real))
+        if previous is not None:
+            while angle + unwrapped - previous > 180:
+                unwrapped -= 360
+            while angle + unwrapped - previous < -180:
+                unwrapped += 360
+        previous = angle + unwrapped
+        phase.append(previous)
+    if abs(gain[0][1]) <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    for index in range(1, len(gain)):
+        low, high = abs(gain[index - 1][1]), abs(gain[index][1])
+        if low > 1 >= high:
+            share = math.log(low) / (math.log(low) - math.log(high))
+            f_low, f_high = gain[index - 1][0], gain[index][0]
+            crossover = f_low * (f_high / f_low) ** share
+            angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return 20 * math.log10(abs(gain[0][1])), crossover, 180 + angle
+    raise MeasureError("the loop gain never falls to one")
+
+
+def main(folder):
+    gain = loop_gain(read_complex(Path(folder, "loop_voltage.txt"), 2), read_complex(Path(folder, "loop_current.txt"), 1))
+    dc_db, crossover, margin = margins(gain)
+    print(f"dc_gain_db = {dc_db:.2f}")
+    print(f"crossover_hz = {crossover:.4g}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    except (MeasureError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
