@@ -22,7 +22,9 @@ let pg_low = v(xldo.pg)
 alter vsup dc = 1.8
 op
 let vout_nominal = v(vout)
-let shift_pct = 100 * abs(op1.vout_low - vout_nominal) / vout_nominal
-print op1.vout_low op1.pg_low vout_nominal shift_pct
+let vout_low = op1.vout_low
+let pg_low = op1.pg_low
+let shift_pct = 100 * abs(vout_low - vout_nominal) / vout_nominal
+print vout_low pg_low vout_nominal shift_pct
 .endc
 .end

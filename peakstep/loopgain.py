@@ -62,6 +62,8 @@ def margins(gain):
         phase.append(previous)
     if abs(gain[0][1]) <= 1:
         raise MeasureError("the loop gain is below one at the lowest frequency")
+    if not -170 < phase[0] < 10:
+        raise MeasureError(f"the loop phase is {phase[0]:.0f} degrees at the lowest frequency, so the feedback is not negative")
     for index in range(1, len(gain)):
         low, high = abs(gain[index - 1][1]), abs(gain[index][1])
         if low > 1 >= high:

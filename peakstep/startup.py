@@ -1,0 +1,71 @@
+"""Ready time, error after trim and trim code of the start-up bench."""
+
+import os
+import sys
+from pathlib import Path
+
+from peakstep.loopgain import MeasureError
+
+TARGET = 1.2
+BAND = 0.01
+SETTLED_WINDOW = 2e-6
+COLUMNS = ("vout", "ready", "cal", "trim0", "trim1", "trim2", "trim3", "trim4")
+
+
+def read_waveform(path):
+    """Rows of wrdata output, one (time, value) pair for each of the named columns."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            words = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(words) != 2 * len(COLUMNS) or any(word != word for word in words):
+            raise MeasureError(f"{path}:{number}: expected {2 * len(COLUMNS)} numbers")
+        if rows and words[0] < rows[-1]["time"]:
+            raise MeasureError(f"{path}:{number}: time runs backwards")
+        rows.append({"time": words[0]} | {name: words[2 * k + 1] for k, name in enumerate(COLUMNS)})
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    return rows
+
+
+def figures(rows, enable_at, vdd):
+    stop = rows[-1]["time"]
+    tail = [row for row in rows if row["time"] >= stop - SETTLED_WINDOW]
+    if len(tail) < 2:
+        raise MeasureError("too few samples in the settled window")
+    final = sum(row["vout"] for row in tail) / len(tail)
+    ready_rows = [row["time"] for row in rows if row["ready"] > vdd / 2]
+    if not ready_rows:
+        raise MeasureError("ready never rose")
+    if rows[-1]["cal"] > vdd / 2:
+        raise MeasureError("the loop never closed")
+    outside = [row["time"] for row in rows if row["time"] >= enable_at and abs(row["vout"] - final) > BAND * final]
+    if outside and outside[-1] > stop - SETTLED_WINDOW:
+        raise MeasureError("vout has not settled within 1 % at the end of the run")
+    code = sum(1 << bit for bit in range(5) if rows[-1][f"trim{bit}"] > vdd / 2)
+    return {
+        "ready_us": 1e6 * ((outside[-1] if outside else enable_at) - enable_at),
+        "error_mv": 1e3 * abs(final - TARGET),
+        "vout_v": final,
+        "code": code,
+        "logic_ready_us": 1e6 * (ready_rows[0] - enable_at),
+    }
+
+
+def main(folder):
+    enable_at = float(os.environ.get("STARTUP_ENABLE_AT", "2.2e-6"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    for name, value in figures(read_waveform(Path(folder, "startup_wave.txt")), enable_at, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    except (MeasureError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

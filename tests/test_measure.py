@@ -1,0 +1,178 @@
+import cmath
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from peakstep import butterworth, loopgain, startup, step
+from peakstep.loopgain import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_module(module, folder):
+    return subprocess.run([sys.executable, "-m", module, str(folder)], cwd=ROOT, capture_output=True, text=True)
+
+
+# loop gain
+
+def write_tian(folder, true_gain, forward_impedance, return_impedance, frequencies):
+    """Both runs of the loop bench for a return network of gain -A and impedance Zo into an input of Zi."""
+    voltage, current = [], []
+    for frequency in frequencies:
+        gain = true_gain(frequency) * (forward_impedance + return_impedance) / forward_impedance
+        forward = forward_impedance / (return_impedance + (gain + 1) * forward_impedance)
+        returned = forward - 1
+        forward_current = return_impedance / (return_impedance + (gain + 1) * forward_impedance)
+        probe = -forward_current
+        voltage.append(f"{frequency:.9e} {returned.real:.12e} {returned.imag:.12e} {frequency:.9e} {forward.real:.12e} {forward.imag:.12e}")
+        current.append(f"{frequency:.9e} {probe.real:.12e} {probe.imag:.12e}")
+    Path(folder, "loop_voltage.txt").write_text("\n".join(voltage) + "\n")
+    Path(folder, "loop_current.txt").write_text("\n".join(current) + "\n")
+
+
+def sweep():
+    return [10 ** (k / 40) for k in range(0, 321)]
+
+
+def integrator_with_pole(unity, pole):
+    return lambda f: unity / (1j * f) / (1 + 1j * f / pole)
+
+
+def test_phase_margin_of_known_loop(tmp_path):
+    # T = fu / (j f) / (1 + j f / fp) with fp = 100 kHz and fu = sqrt(2) fp crosses at fp with 45 degrees
+    write_tian(tmp_path, integrator_with_pole(math.sqrt(2) * 1e5, 1e5), 1e3, 1e3, sweep())
+    result = run_module("peakstep.loopgain", tmp_path)
+    assert result.returncode == 0, result.stdout
+    figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
+    assert float(figures["phase_margin_deg"]) == pytest.approx(45, abs=0.3)
+    assert float(figures["crossover_hz"]) == pytest.approx(1e5, rel=0.01)
+
+
+def test_loading_is_removed(tmp_path):
+    # an input as low as the return impedance halves the open-circuit gain; Tian's method must not see that
+    for forward_impedance in (1e2, 1e6):
+        write_tian(tmp_path, integrator_with_pole(2e5, 1e6), forward_impedance, 1e4, sweep())
+        gain = loopgain.loop_gain(loopgain.read_complex(tmp_path / "loop_voltage.txt", 2),
+                                  loopgain.read_complex(tmp_path / "loop_current.txt", 1))
+        _, crossover, margin = loopgain.margins(gain)
+        assert crossover == pytest.approx(2e5 / math.sqrt(1 + (crossover / 1e6) ** 2), rel=0.01)
+        assert margin == pytest.approx(90 - math.degrees(math.atan(crossover / 1e6)), abs=0.3)
+
+
+def test_positive_feedback_shows_no_margin(tmp_path):
+    write_tian(tmp_path, lambda f: -integrator_with_pole(math.sqrt(2) * 1e5, 1e5)(f), 1e3, 1e3, sweep())
+    gain = loopgain.loop_gain(loopgain.read_complex(tmp_path / "loop_voltage.txt", 2),
+                              loopgain.read_complex(tmp_path / "loop_current.txt", 1))
+    with pytest.raises(MeasureError):
+        loopgain.margins(gain)
+
+
+def test_loop_missing_and_garbled_input(tmp_path):
+    assert run_module("peakstep.loopgain", tmp_path).returncode == 1
+    write_tian(tmp_path, integrator_with_pole(1e5, 1e6), 1e3, 1e3, sweep())
+    (tmp_path / "loop_current.txt").write_text("1e3 garbage\n")
+    result = run_module("peakstep.loopgain", tmp_path)
+    assert result.returncode == 1 and result.stdout.startswith("Error")
+
+
+def test_loop_that_never_crosses():
+    flat = [(10.0 ** k, complex(100, 0)) for k in range(6)]
+    with pytest.raises(MeasureError):
+        loopgain.margins(flat)
+
+
+# load step
+
+def piecewise(points, stop=45e-6, spacing=1e-9):
+    """Samples of a piecewise-linear waveform through (time, value) points."""
+    samples, index = [], 0
+    for n in range(int(round(stop / spacing)) + 1):
+        time = n * spacing
+        while index + 1 < len(points) - 1 and time > points[index + 1][0]:
+            index += 1
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        share = 0 if t1 == t0 else min(max((time - t0) / (t1 - t0), 0), 1)
+        samples.append((time, v0 + share * (v1 - v0)))
+    return samples
+
+
+def release_dip_waveform(heavy_low):
+    return piecewise([(0, 1.2), (5e-6, 1.2), (6e-6, heavy_low), (8e-6, 1.195), (25e-6, 1.195),
+                      (26e-6, 1.3), (27e-6, 1.05), (28e-6, 1.2), (45e-6, 1.2)])
+
+
+def test_step_takes_excursions_over_both_edges():
+    # the dip after the release (150 mV) is larger than the one after the load step (95 mV)
+    result = step.figures(release_dip_waveform(1.1))
+    assert result["undershoot_mv"] == pytest.approx(150, abs=0.1)
+    assert result["overshoot_mv"] == pytest.approx(100, abs=0.1)
+    assert result["recovery_heavy_us"] == pytest.approx(2.7484, abs=0.002)
+    assert result["recovery_light_us"] == pytest.approx(2.92, abs=0.002)
+    assert result["load_regulation_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_step_worst_in_the_other_order():
+    result = step.figures(release_dip_waveform(1.0))
+    assert result["undershoot_mv"] == pytest.approx(195, abs=0.1)
+
+
+def test_step_missing_and_garbled_input(tmp_path):
+    assert run_module("peakstep.step", tmp_path).returncode == 1
+    (tmp_path / "step_vout.txt").write_text("0 1.2\n1e-6 nan\n")
+    assert run_module("peakstep.step", tmp_path).returncode == 1
+    (tmp_path / "step_vout.txt").write_text("0 1.2\n20e-6 1.2\n")
+    assert run_module("peakstep.step", tmp_path).returncode == 1
+
+
+# start-up
+
+def startup_rows(code, final, ready_at=50e-6, release_at=45e-6, vdd=1.8):
+    rows = []
+    for n in range(801):
+        time = n * 0.1e-6
+        vout = 0.0 if time < release_at else final * min(1.0, (time - release_at) / 5e-6)
+        row = {"time": time, "vout": vout, "ready": vdd if time >= ready_at else 0.0, "cal": vdd if time < release_at else 0.0}
+        row |= {f"trim{bit}": vdd if code >> bit & 1 else 0.0 for bit in range(5)}
+        rows.append(row)
+    return rows
+
+
+def test_startup_known_answer():
+    result = startup.figures(startup_rows(22, 1.2034), enable_at=2.2e-6, vdd=1.8)
+    assert result["code"] == 22
+    assert result["error_mv"] == pytest.approx(3.4, abs=1e-6)
+    # vout enters the 1 % band at 45 us + 0.99 * 5 us
+    assert result["ready_us"] == pytest.approx(45 + 4.95 - 2.2, abs=0.11)
+    assert startup.figures(startup_rows(9, 1.1966), enable_at=2.2e-6, vdd=1.8)["error_mv"] == pytest.approx(3.4, abs=1e-6)
+
+
+def test_startup_missing_and_garbled_input(tmp_path):
+    assert run_module("peakstep.startup", tmp_path).returncode == 1
+    (tmp_path / "startup_wave.txt").write_text("0 0 0 0\n")
+    assert run_module("peakstep.startup", tmp_path).returncode == 1
+    rows = startup_rows(5, 1.2)
+    for row in rows:
+        row["cal"] = 1.8
+    with pytest.raises(MeasureError):
+        startup.figures(rows, enable_at=2.2e-6, vdd=1.8)
+
+
+# butterworth placement
+
+def test_placement_known_answer():
+    gbw, c1, c2 = butterworth.placement(20e-6, 5e-6, 15e-6, 2.02e-3, 100e-12, 0.5)
+    assert gbw == pytest.approx(5e6)
+    assert c1 == pytest.approx(2e-12)
+    assert c2 == pytest.approx(2.02e-12)
+
+
+def test_placement_refuses_bad_input():
+    with pytest.raises(ValueError):
+        butterworth.placement(20e-6, 5e-6, 15e-6, 19e-6, 100e-12, 0.5)
+    with pytest.raises(ValueError):
+        butterworth.placement(-20e-6, 5e-6, 15e-6, 2e-3, 100e-12, 0.5)
+    with pytest.raises(ValueError):
+        butterworth.number("12x")
