@@ -1,8 +1,11 @@
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 LOGIC := $(ROOT)/build/logic
 LOGIC_SOURCES := $(ROOT)/rtl/trim_sar_cosim.sv $(ROOT)/rtl/trim_sar.sv
+STARTUP_RUN := $(ROOT)/build/signoff/ldo.sim.startup/spec/startup/typical
 
-.PHONY: logic clean
+.PHONY: all logic startup test signoff clean
+
+all: logic
 
 logic: $(LOGIC)/trim_sar_cosim.so
 
@@ -17,5 +20,20 @@ $(LOGIC)/trim_sar_cosim.so: $(LOGIC_SOURCES)
 	test -f $(LOGIC)/.so || (cat $(LOGIC)/vlnggen.log; exit 1)
 	mv $(LOGIC)/.so $@
 
+# whole circuit at typical, with its logic, and its start-up plot
+startup: logic
+	cd $(ROOT) && signoff sim signoff/ldo.toml startup --corner typical --samples 0
+	cd $(ROOT) && python3 -m peakstep.plot $(STARTUP_RUN) build/startup.png
+	@echo "start-up plot: build/startup.png"
+
+test: logic
+	cd $(ROOT) && python3 -m pytest -q tests
+
+signoff: logic
+	cd $(ROOT) && for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
 clean:
-	rm -rf $(LOGIC)
+	rm -rf $(ROOT)/build
