@@ -1,5 +1,5 @@
 * class-ab feedforward stage from n1 into the pass gate
-.subckt mf2 vin vss n1 pg cal cal_b nb
+.subckt mf2 vin vss n1 ta pg cal cal_b nb
 
 * push, unbounded as n1 rises
 XMi push n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one ea1 load unit, 0.25 uA at the balanced n1
@@ -13,7 +13,15 @@ XMpo2 pg push vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 p
 * stack at slow_cold and does not fit under 1.65 V. The tie to qr is a weak-inversion mos whose
 * gate drive comes from a bias current, because a leakage pseudo-resistor lost to gmin and to
 * junction leakage and moved by decades over temperature.
-XCb q n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, five times the gate at q
+XCb q cbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, twenty times the gate at q
+
+* cb follows n1 in regulation and ta in calibration
+* n1 sits at a rail through calibration, so a plate left on n1 would come back with q far from qr and
+* recover only through the tie, tens of microseconds after the loop closes. ta rests at the balanced n1.
+XMcnn cbn cal_b n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcnp cbn cal n1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMctn cbn cal ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMctp cbn cal_b ta vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMq pull q vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the replica, 0.25 uA idle
 XMnd pull pull vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMno1 pg pull vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two copies, 0.5 uA idle

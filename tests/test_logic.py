@@ -55,12 +55,14 @@ def run_smoke(folder, target):
 @pytest.mark.parametrize("target", [0, 11, 31])
 def test_search_finds_target(library, tmp_path, target):
     figures = run_smoke(tmp_path, target)
-    expected = ["code_before_clock", "code_before_enable", "cal_before_clock", "cal_before_enable",
+    expected = ["code_at_zero", "cal_at_zero", "code_before_clock", "code_before_enable", "cal_before_clock", "cal_before_enable",
                 "code", "cal", "ready", "ready_us"]
     missing = [name for name in expected if name not in figures]
     assert not missing, f"not printed: {missing}"
 
     # off state from the operating point on, and after clock edges with en low
+    assert figures["code_at_zero"] == 16
+    assert figures["cal_at_zero"] > 0.9 * VDD
     assert figures["code_before_clock"] == 16
     assert figures["code_before_enable"] == 16
     assert figures["cal_before_clock"] > 0.9 * VDD

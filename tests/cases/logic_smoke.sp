@@ -62,24 +62,29 @@ meas tran ready_time when v(ready)=$&half rise=1
 let ready_us = ready_time * 1e6
 echo "ready_us = $&ready_us"
 
-* samples on a 10 ns grid: 0.3 us is before any clock edge and 2.7 us after three with en low
+* samples on a 10 ns grid: 0 is the operating point, 0.3 us is before any clock edge and 2.7 us after three with en low
 linearize cal ready trim0 trim1 trim2 trim3 trim4
+let code_at_zero = 0
 let code_before_clock = 0
 let code_before_enable = 0
 let code = 0
 let k = 0
 repeat 5
   let bit = v(trim$&k)
+  let code_at_zero = code_at_zero + (bit[0] gt half) * 2^k
   let code_before_clock = code_before_clock + (bit[30] gt half) * 2^k
   let code_before_enable = code_before_enable + (bit[270] gt half) * 2^k
   let code = code + (bit[5490] gt half) * 2^k
   let k = k + 1
 end
+let cal_at_zero = v(cal)[0]
 let cal_before_clock = v(cal)[30]
 let cal_before_enable = v(cal)[270]
 let cal_end = v(cal)[5490]
 let ready_end = v(ready)[5490]
 
+echo "code_at_zero = $&code_at_zero"
+echo "cal_at_zero = $&cal_at_zero"
 echo "code_before_clock = $&code_before_clock"
 echo "code_before_enable = $&code_before_enable"
 echo "code = $&code"
