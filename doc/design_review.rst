@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed once before design work, and a second set of cases was read against it later.
+Each row gives the failing case, its severity, the fix or the reason for none, and what covers it
+now. A row whose cover is not built says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One output LSB is above the 1.5 mV agreement, and a static model misses residuals below
+       0.2 LSB, since n1 rests at a rail after each decision.
+     - serious
+     - eq shorts n1 to ta for the first clock of each bit. The model is to take the trip offset,
+       the offset in regulation, five bit weights and the divider ratio.
+     - eq is built and exercised by the startup bench. The model rows are not built yet (pending).
+   * - R2
+     - A pass device sized for 10 mA alone leaves pg at its floor, falls into triode and loses
+       phase margin at 10 mA.
+     - serious
+     - The pass device carries 13 mA at 1.65 V, ss, -40 and 85 C with pg at 0.35 V or higher and
+       stays saturated at 10 mA.
+     - benches/blocks/pass.sp; the dropout and phase_margin rows.
+   * - R3
+     - A truncating search and a narrow divider stack up to 10.6 mV.
+     - moderate
+     - A half unit in the DAC during calibration rounds the search. Divider halves are 0.69 um wide
+       and 440 um2.
+     - trim_error rows on their seeds. The 200-seed spread is not built yet (pending).
+   * - R4
+     - pg swings about 0.6 V at slow_cold, so 25 uA from MF2 uses most of the edge.
+     - moderate
+     - MF2 is class AB in both directions, so neither current is set by its bias.
+     - undershoot and overshoot rows at slow_cold and 20 pF.
+   * - R5
+     - Whole-circuit transients of 90 to 150 s make CI an hour on two cores.
+     - serious on 2 cores
+     - Benches without calibration force the code. The first slow_cold whole-circuit run is timed.
+     - The timing in the design notes. A whole-circuit run takes about 6 s.
+   * - R6
+     - Verilator starts registers at zero, so the operating point is solved in regulation with
+       code 00000.
+     - moderate
+     - The all-zero state is the off state. The d_cosim wrapper also sends the off state as all
+       zeros, because d_cosim holds its outputs low through the operating point.
+     - tests/test_logic.py checks cal and the code at time zero. The Icarus reset row is not
+       built yet (pending).
+   * - R7
+     - A DAC of exactly 15 mV at -40 C falls short on half the slow_cold seeds.
+     - moderate
+     - 16 mV nominal at -40 C.
+     - The DAC's range row belongs to the core configuration, which is not built yet (pending).
+   * - R8
+     - An offset between the null points of ea2 and MF2 raises the quiescent current or starves
+       ea2.
+     - moderate
+     - Their n1-side devices are units of ea1's load.
+     - quiescent row, with the branch currents printed by the iq bench; phase_margin rows.
+   * - R9
+     - A standard-threshold input pair leaves the tail without headroom at slow_cold.
+     - moderate
+     - pfet_01v8_lvt input pair.
+     - dropout row at slow_cold; every slow_cold run.
+   * - R10
+     - C_ff larger than fb's own capacitance raises beta at crossover and costs phase margin.
+     - moderate
+     - C_ff only balances fb's node, and C1 uses the real beta.
+     - phase_margin at 100 uA and 100 pF.
+   * - S1
+     - The trim's worth at the input follows gm1 over temperature and the pair's threshold offset
+       does not, so a code found cold and held hot leaves part of the offset.
+     - moderate
+     - None needed so far. gm1 moves by 15 % from -40 to 85 C at typical, not by the 54 % of
+       weak inversion, because the pair runs in moderate inversion.
+     - trim_drift, a row of the project's own configuration (drift bench, ten seeds).
+   * - S2
+     - Undershoot was taken only on the heavy edge and overshoot only on the light one, so a dip
+       after the load release went unmeasured.
+     - moderate
+     - Undershoot and overshoot are the largest excursions below and above the settled value over
+       both edges, each from its edge to the end of its window.
+     - peakstep/step.py and its tests with a dip after the release.

@@ -1,0 +1,73 @@
+# peakstep-ldo
+
+peakstep-ldo is a capacitor-less 1.2 V low-dropout regulator on the SKY130 1.8 V devices. It supplies the readout logic of an image sensor, which has 20 to 100 pF of its own, draws 100 uA idle and 10 mA in bursts, and shares a 1.65 to 1.95 V supply with the pixel array over -40 to 85 C. The regulator trims the offset of its error amplifier at start-up with a 5-bit successive-approximation search and then holds the code.
+
+A two-stage error amplifier drives a PMOS pass device, so the loop has three gain stages. Two Miller capacitors nest around them (C1 from vout to the first-stage output n1, C2 from vout to the pass gate pg), and a class-AB feedforward stage, MF2, drives pg from n1 in parallel with the class-A second stage. Neither current of MF2 is limited by its bias, which gives the load-step response its slew.
+
+```
+  vref ──┬──────────────────────── inn ─┐
+         └─ TG (cal) ─────────┐         ├─ ea1 ◄── trimdac ◄── trim[4:0], cal (half unit)
+  vout ─ divider ─ fb ─ TG ───┴── inp ──┘   │ n1        (eq shorts n1 to ta)
+   │                                        │
+   ├─ C1 ─ TG ──────────────────────────────┤
+   │                                        ├─ ea2 (class A) ── g2 ── TG ──┐
+   │                                        └─ mf2 (class AB) ─────────────┴── pg ── pass ── vout
+   └─ C2 ─────────────────────────────────────────────────────────────────────── pg
+
+  g2 ── nand2 (cal) ── cmp ──► trim_sar ──► trim[4:0], cal, eq, ready
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/ldo.toml` on this tree, on the schematic (no layout is drawn yet, so nothing is extracted). Worst means the worst over the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.65 V, -40 C, high res and cap) and fast_hot (ff, 1.95 V, 85 C, low res and cap), over the load points and mismatch seeds that each row names.
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| error after trim, nominal devices | 10 mV | 1.72 mV | fast_hot |
+| error after trim, ten seeds at typical | 10 mV | 2.47 mV | typical sample 7 |
+| error after trim, three seeds at each other corner | 10 mV | 3.13 mV | fast_hot sample 3 |
+| error with the code held across -40 and 85 C, ten seeds | 10 mV | 3.43 mV | typical sample 4 |
+| enable to trimmed output within 1 % | 100 us | 42.7 us | slow_cold |
+| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 52.1 deg | fast_hot, 100 uA, 100 pF |
+| undershoot, both edges | 300 mV | 240 mV | fast_hot, 100 pF |
+| overshoot, both edges | 300 mV | 151 mV | fast_hot, 20 pF |
+| recovery after the heavy edge | 5 us | 1.02 us | slow_cold, 20 pF |
+| recovery after the light edge | 5 us | 2.79 us | fast_hot, 100 pF |
+| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C |
+| quiescent current at 100 uA, clock stopped | 30 uA | 8.35 uA | typical |
+| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 27.2 dB | slow_cold, 100 pF |
+| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 181 uVrms | fast_hot |
+
+The rows on the Python model, the logic bench, the OpenROAD flow and the core layout are not built yet. They stand in signoff/pending with every other open item, and CI prints that list.
+
+![start-up at typical](doc/startup.png)
+
+The start-up plot is made by `make startup` (peakstep/plot.py, from the typical run of the start-up bench) and copied to doc/startup.png.
+
+## Sign-off
+
+The project is judged by `signoff`, the sign-off command installed on the design machines, and needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Commands
+
+On a fresh machine of the project's kind:
+
+| command | what it does |
+|---|---|
+| `make startup` | builds the logic, runs the whole regulator at typical with its logic in ngspice, prints ready time, code and error, and draws build/startup.png |
+| `make test` | builds the logic and runs the tests (pytest) |
+| `bash .ci/run` | what CI runs: installs what it uses, builds, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending |
+
+The tools are ngspice 45 with XSPICE d_cosim, Verilator, GNU make and g++, Python 3 with pytest and matplotlib, the SKY130 PDK under PDK_ROOT and `signoff`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, ldo.spice at the top |
+| rtl/ | trim_sar.sv and its d_cosim wrapper |
+| benches/ | the sign-off decks, the d_cosim include and block benches |
+| peakstep/ | measurement scripts of the benches, the Butterworth sizing script and the plot |
+| signoff/ | ldo.toml, the copy of the locked limits, and the pending list |
+| doc/ | design notes, the review table, and notes on design failures |
+| tests/ | tests of the measurement scripts and the logic smoke test, with their cases |

@@ -1,0 +1,13 @@
+# Tool behaviour met here
+
+| tool | behaviour | what the project does |
+|---|---|---|
+| d_cosim | every output is held at zero through the operating point and the model's state appears only after the first time step | the wrapper sends the off state (cal high, code 10000) as all zeros, and the netlist inverts cal and trim4 back |
+| d_cosim | each vector is listed most significant bit first | the instance lists cmp, en, clk and ready, eq, cal, trim4 down to trim0 |
+| vlnggen | with .sv sources it writes a hidden file named .so and a folder _obj_dir, and exits 0 when the build fails | the Makefile renames the file and checks that it exists |
+| vlnggen | it refuses to run beside a stale inputs.h | the Makefile empties build/logic first |
+| adc_bridge | a crossing is seen at the next analog time point, not interpolated | the start-up figures are taken from vout, not from the ready flag |
+| sky130 models | Cgs and Cgd operating-point values leave out the overlap capacitance | benches/blocks/pass.sp takes capacitances from a small-signal run |
+| sky130 models | binned by width, so a mirror across bins has another threshold | every mirror uses units of one bin |
+| sky130_fd_sc_hd | the cells' netlists carry no junction areas | listed in signoff/pending, the kit files are not edited |
+| ngspice | a `>` inside a `let` expression is taken as output redirection | decks use `gt` |
