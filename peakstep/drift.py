@@ -7,11 +7,10 @@ and the logic, the sources and the forced levels carry no random parameters.
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from peakstep import startup
-from peakstep.loopgain import MeasureError
+from peakstep.measure import MeasureError, command
 
 ROOT = Path(__file__).resolve().parents[1]
 ENDS = (-40, 85)
@@ -85,10 +84,11 @@ def direction(folder, calibrate_at, hold_at, vdd):
 
 
 def main(folder):
+    folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     errors = []
     for calibrate_at, hold_at in (ENDS, ENDS[::-1]):
-        found, vout = direction(Path(folder), calibrate_at, hold_at, vdd)
+        found, vout = direction(folder, calibrate_at, hold_at, vdd)
         label = f"{'cold' if calibrate_at < 0 else 'hot'}_to_{'hot' if hold_at > 0 else 'cold'}"
         errors.append(1e3 * abs(vout - startup.TARGET))
         print(f"{label}_code = {found['code']}")
@@ -98,8 +98,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasureError, OSError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command(main)

@@ -1,33 +1,15 @@
 """Phase margin from the two ac runs of the loop bench (Tian's method)."""
 
 import math
-import os
-import sys
 from pathlib import Path
 
-
-class MeasureError(Exception):
-    pass
+from peakstep.measure import MeasureError, command, read_rows
 
 
 def read_complex(path, count):
     """Rows of wrdata output: frequency, then real and imaginary part of each of count vectors."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            words = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(words) != 3 * count:
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {3 * count}")
-        if any(math.isnan(word) for word in words):
-            raise MeasureError(f"{path}:{number}: nan")
-        rows.append((words[0], [complex(words[3 * k + 1], words[3 * k + 2]) for k in range(count)]))
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two frequencies")
-    return rows
+    return [(words[0], [complex(words[3 * k + 1], words[3 * k + 2]) for k in range(count)])
+            for words in read_rows(path, 3 * count)]
 
 
 def loop_gain(voltage_rows, current_rows):
@@ -84,8 +66,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasureError, OSError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command(main)

@@ -1,10 +1,9 @@
 """Ready time, error after trim and trim code of the start-up bench."""
 
 import os
-import sys
 from pathlib import Path
 
-from peakstep.loopgain import MeasureError
+from peakstep.measure import MeasureError, command, read_rows
 
 TARGET = 1.2
 BAND = 0.01
@@ -13,23 +12,9 @@ COLUMNS = ("vout", "ready", "cal", "trim0", "trim1", "trim2", "trim3", "trim4")
 
 
 def read_waveform(path):
-    """Rows of wrdata output, one (time, value) pair for each of the named columns."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            words = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(words) != 2 * len(COLUMNS) or any(word != word for word in words):
-            raise MeasureError(f"{path}:{number}: expected {2 * len(COLUMNS)} numbers")
-        if rows and words[0] < rows[-1]["time"]:
-            raise MeasureError(f"{path}:{number}: time runs backwards")
-        rows.append({"time": words[0]} | {name: words[2 * k + 1] for k, name in enumerate(COLUMNS)})
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: no waveform")
-    return rows
+    """One dictionary a row of wrdata output, which holds a time and a value for each of the columns."""
+    return [{"time": words[0]} | {name: words[2 * k + 1] for k, name in enumerate(COLUMNS)}
+            for words in read_rows(path, 2 * len(COLUMNS))]
 
 
 def figures(rows, enable_at, vdd):
@@ -64,8 +49,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasureError, OSError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command(main)

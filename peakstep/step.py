@@ -1,10 +1,8 @@
 """Undershoot, overshoot and recovery of the load-step bench."""
 
-import os
-import sys
 from pathlib import Path
 
-from peakstep.loopgain import MeasureError
+from peakstep.measure import MeasureError, command, read_rows
 
 EDGES = {"heavy": 5e-6, "light": 25e-6}
 STOP = 45e-6
@@ -13,21 +11,9 @@ BAND = 0.01
 
 
 def read_waveform(path):
-    """(time, vout) pairs from wrdata output whose first two columns are time and vout."""
-    samples = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            time, value = (float(word) for word in line.split()[:2])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if value != value:
-            raise MeasureError(f"{path}:{number}: nan")
-        if samples and time < samples[-1][0]:
-            raise MeasureError(f"{path}:{number}: time runs backwards")
-        samples.append((time, value))
-    if not samples or samples[-1][0] < STOP * 0.999:
+    """(time, vout) pairs from wrdata output of time and vout."""
+    samples = [(time, value) for time, value in read_rows(path, 2)]
+    if samples[-1][0] < STOP * 0.999:
         raise MeasureError(f"{path}: the run stops before {STOP * 1e6:g} us")
     return samples
 
@@ -69,8 +55,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasureError, OSError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command(main)

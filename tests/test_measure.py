@@ -1,4 +1,4 @@
-import cmath
+import re
 import math
 import subprocess
 import sys
@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from peakstep import butterworth, loopgain, startup, step
-from peakstep.loopgain import MeasureError
+from peakstep import butterworth, drift, loopgain, startup, step
+from peakstep.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -176,3 +176,23 @@ def test_placement_refuses_bad_input():
         butterworth.placement(-20e-6, 5e-6, 15e-6, 2e-3, 100e-12, 0.5)
     with pytest.raises(ValueError):
         butterworth.number("12x")
+
+
+# held-code drift
+
+def test_held_code_levels():
+    body = drift.held(drift.bench_body(), 22, 1.8)
+    levels = dict(re.findall(r"(?m)^Vhold_(\w+) hold_\w+ 0 (\S+)$", body))
+    assert levels == {"cal": "0", "eq": "0", "trim0": "0", "trim1": "1.8", "trim2": "1.8", "trim3": "0", "trim4": "1.8"}
+    assert "Xlogic" not in body and "trim_logic" not in body
+    assert "meas tran vout_held" in body
+
+
+def test_held_code_refuses_a_deck_without_logic(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError):
+        drift.held("Vsup sup 0 1.8\n.control\n.endc", 3, 1.8)
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(MeasureError):
+        drift.header(85)

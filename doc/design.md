@@ -23,7 +23,7 @@ The transconductances come from the operating bench (benches/operating.sp, an op
 | C1 by hand at slow_cold (pF) | | 1.96 |
 | C2 by hand at slow_cold (pF) | | 2.25 |
 
-C1 is drawn at 1.95 pF. C2 is drawn at 2.10 pF and with the pass device's Cgd of about 70 fF gives 2.17 pF, which was the placement's value for the first estimate of gmf2 (16.7 uS). The present operating point gives 2.25 pF, 4 % more. Both capacitors exceed the capacitance of their nodes: pg carries 0.9 to 1.3 pF of gate capacitance (doc/notes/pass.md), and n1 a few hundred fF including the 200 fF coupling capacitor of MF2.
+C1 is drawn at 1.95 pF. C2 is drawn at 2.10 pF and with the pass device's Cgd of about 70 fF gives 2.17 pF, which was the placement's value for the first estimate of gmf2 (16.7 uS). The present operating point gives 2.25 pF, 4 % more. Both capacitors exceed the capacitance of their nodes. pg carries 0.9 to 1.3 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
 
 ## Blocks
 
