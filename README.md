@@ -23,18 +23,18 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, on th
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| error after trim, nominal devices | 10 mV | 1.72 mV | fast_hot |
-| error after trim, ten seeds at typical | 10 mV | 2.47 mV | typical sample 7 |
-| error after trim, three seeds at each other corner | 10 mV | 3.13 mV | fast_hot sample 3 |
-| error with the code held across -40 and 85 C, ten seeds | 10 mV | 3.43 mV | typical sample 4 |
+| error after trim, nominal devices | 10 mV | 2.28 mV | fast_hot |
+| error after trim, ten seeds at typical | 10 mV | 2.46 mV | typical sample 1 |
+| error after trim, three seeds at each other corner | 10 mV | 2.84 mV | fast_hot sample 1 |
+| error with the code held across -40 and 85 C, ten seeds | 10 mV | 4.54 mV | typical sample 4 |
 | enable to trimmed output within 1 % | 100 us | 42.7 us | slow_cold |
 | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 52.1 deg | fast_hot, 100 uA, 100 pF |
 | undershoot, both edges | 300 mV | 240 mV | fast_hot, 100 pF |
 | overshoot, both edges | 300 mV | 151 mV | fast_hot, 20 pF |
 | recovery after the heavy edge | 5 us | 1.02 us | slow_cold, 20 pF |
-| recovery after the light edge | 5 us | 2.79 us | fast_hot, 100 pF |
-| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C |
-| quiescent current at 100 uA, clock stopped | 30 uA | 8.35 uA | typical |
+| recovery after the light edge | 5 us | 2.80 us | fast_hot, 100 pF |
+| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0097 % | slow_cold, -40 C |
+| quiescent current at 100 uA, clock stopped | 30 uA | 8.33 uA | typical |
 | supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 27.2 dB | slow_cold, 100 pF |
 | output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 181 uVrms | fast_hot |
 

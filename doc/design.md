@@ -31,16 +31,16 @@ C1 is drawn at 1.95 pF. C2 is drawn at 2.10 pF and with the pass device's Cgd of
 |---|---|---|
 | bias | mirrors the 1 uA bench current into pb and nb | 2.00 with the bench current |
 | ea1 | pfet_01v8_lvt pair, 2 uA tail, mirror of four nfet_01v8_lvt units a side, eq switch n1 to ta | 1.99 |
-| ea2 | class A, a load unit at n1 into a 1:1 lvt mirror, a 0.25 uA sink at g2 | 0.59 |
-| mf2 | push through a load unit at n1 and a 1:2 mirror, pull through a capacitively coupled PMOS and a 1:2 NMOS mirror | 1.49 |
-| trimdac | 31 unit sinks of 10.4 nA in binary groups, steered to ta or n1, plus the half unit during calibration | 0.33 |
+| ea2 | class A, a load unit at n1 into a 1:1 lvt mirror, a 0.25 uA sink at g2 | 0.58 |
+| mf2 | push through a load unit at n1 and a 1:2 mirror, pull through a capacitively coupled PMOS and a 1:2 NMOS mirror | 1.48 |
+| trimdac | 31 unit sinks of 12.1 nA in binary groups, steered to ta or n1, plus the half unit during calibration | 0.33 |
 | ccomp | C1 and C2, cap_mim_m3_1 | |
 | tgate | transmission gate, 1 um devices | |
 | pass | pfet_01v8, 960 um by 0.2 um, and the pg pull-up | |
 | divider | res_high_po, two halves of four 0.69 by 160 um segments, two dummies, C_ff of about 40 fF | 2 |
 | ctrl | kit buffers and inverters for the control lines, nand2 gate from g2 to cmp | leakage |
 
-The idle currents are the branch currents printed by the iq bench at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 8.35 uA, against the limit of 30 uA.
+The idle currents are the branch currents printed by the iq bench at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 8.33 uA, against the limit of 30 uA.
 
 The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n1 each carries 0.25 uA and neither stage pushes the other off its bias. The pull path of MF2 is class AB for transients and class A below a few kHz, because its gate rests at a replica level through a weak-inversion tie (doc/notes/mf2_follower_headroom.md, doc/notes/mf2_pseudo_resistor.md).
 
@@ -48,7 +48,7 @@ The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n
 
 At enable the logic is in its off state, cal high and code 10000. The pass gate is pulled to vin, both amplifier inputs sit at vref, C1 is open and MF2 is held off, so ea2 runs as a comparator into the nand2 of ctrl. trim_sar searches MSB first, eight clocks a bit with eq for the first, keeps a trial bit when cmp is low, then closes the loop and raises ready eight clocks later. With the 1 MHz clock the loop closes about 41 us after enable and vout is within 1 % of its final value about 43 us after enable at every corner.
 
-One output LSB is about 2.3 mV at typical. The search rounds because of the half unit, and the errors after trim in the results table include the residual, the comparator's trip offset and the shift from calibration to regulation. The divider's mismatch is not trimmed.
+One output LSB is about 2.7 mV at typical (two units of 12.1 nA over gm1 of 18.2 uS, doubled by the divider). The range is +-17.3 mV at the input at slow_cold (doc/notes/trimdac.md). The search rounds because of the half unit, and the errors after trim in the results table include the residual, the comparator's trip offset and the shift from calibration to regulation. The divider's mismatch is not trimmed.
 
 A code found at -40 C is worth more at the input at 85 C, because the DAC's step is a current and gm1 falls with temperature. The pair runs in moderate inversion, so gm1 falls by 15 % from -40 to 85 C at typical (operating bench at 20.2 and 17.3 uS), not by the 35 % of weak inversion. The drift bench (peakstep/drift.py) calibrates at one end of the range, holds the code at the other, and reports the larger error of the two directions. It is a row of the project's own configuration, trim_drift, on the ten typical seeds.
 
