@@ -54,4 +54,4 @@ A code found at -40 C is worth more at the input at 85 C, because the DAC's step
 
 ## Run time
 
-One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and ten drift points of four ngspice runs each. The whole `signoff run signoff/ldo.toml` took 49 s of wall time and 5.4 minutes of CPU on 8 cores.
+One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and ten drift points of four ngspice runs each. The whole `signoff run signoff/ldo.toml` took 56 s of wall time and 5.8 minutes of CPU on 8 cores.
