@@ -43,7 +43,8 @@ now. A row whose cover is not built says so.
      - Whole-circuit transients of 90 to 150 s make CI an hour on two cores.
      - serious on 2 cores
      - Benches without calibration force the code. The first slow_cold whole-circuit run is timed.
-     - The timing in the design notes. A whole-circuit run takes about 6 s.
+     - The timing in the design notes. A whole-circuit start-up run takes about 4 s of CPU at
+       slow_cold.
    * - R6
      - Verilator starts registers at zero, so the operating point is solved in regulation with
        code 00000.

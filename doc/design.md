@@ -42,6 +42,8 @@ C1 is drawn at 1.95 pF. C2 is drawn at 2.10 pF and with the pass device's Cgd of
 
 The idle currents are the branch currents printed by the iq bench at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 8.33 uA, against the limit of 30 uA.
 
+ea1 has no separate tb port, because with a plain mirror the n1-side load node is n1 itself, and the DAC's tb port is joined to n1 in core. mf2 takes ta for the lower plate of its coupling capacitor during calibration and needs no pb.
+
 The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n1 each carries 0.25 uA and neither stage pushes the other off its bias. The pull path of MF2 is class AB for transients and class A below a few kHz, because its gate rests at a replica level through a weak-inversion tie (doc/notes/mf2_follower_headroom.md, doc/notes/mf2_pseudo_resistor.md).
 
 ## Calibration
