@@ -74,7 +74,7 @@ def direction(folder, calibrate_at, hold_at, vdd):
     run(folder, name, header(calibrate_at) + circuit() + "\n" + body)
     wave = folder / f"{name}_wave.txt"
     (folder / "startup_wave.txt").rename(wave)
-    found = startup.figures(startup.read_waveform(wave), 2.2e-6, vdd)
+    found = startup.figures(startup.read_waveform(wave), vdd)
     name = f"hold_{hold_at}".replace("-", "m")
     log = run(folder, name, header(hold_at) + circuit() + "\n" + held(body, found["code"], vdd))
     match = re.search(r"(?m)^vout_held\s*=\s*(\S+)", log)

@@ -32,6 +32,15 @@ def read_rows(path, width, ordered=True):
     return rows
 
 
+def window_average(samples, start, stop):
+    """Time average of (time, value) samples between start and stop, by the trapezoid rule."""
+    inside = [(time, value) for time, value in samples if start <= time <= stop]
+    if len(inside) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(inside, inside[1:]))
+    return area / (inside[-1][0] - inside[0][0])
+
+
 def command(main):
     """Run main on the run folder (first argument, else SIGNOFF_DIR) and turn a failure into an Error line."""
     try:

@@ -3,9 +3,10 @@
 import os
 from pathlib import Path
 
-from peakstep.measure import MeasureError, command, read_rows
+from peakstep.measure import MeasureError, command, read_rows, window_average
 
 TARGET = 1.2
+ENABLE_AT = 2.2e-6  # enable_at of the start-up deck
 BAND = 0.01
 SETTLED_WINDOW = 2e-6
 COLUMNS = ("vout", "ready", "cal", "trim0", "trim1", "trim2", "trim3", "trim4")
@@ -17,12 +18,9 @@ def read_waveform(path):
             for words in read_rows(path, 2 * len(COLUMNS))]
 
 
-def figures(rows, enable_at, vdd):
+def figures(rows, vdd, enable_at=ENABLE_AT):
     stop = rows[-1]["time"]
-    tail = [row for row in rows if row["time"] >= stop - SETTLED_WINDOW]
-    if len(tail) < 2:
-        raise MeasureError("too few samples in the settled window")
-    final = sum(row["vout"] for row in tail) / len(tail)
+    final = window_average([(row["time"], row["vout"]) for row in rows], stop - SETTLED_WINDOW, stop)
     ready_rows = [row["time"] for row in rows if row["ready"] > vdd / 2]
     if not ready_rows:
         raise MeasureError("ready never rose")
@@ -42,9 +40,8 @@ def figures(rows, enable_at, vdd):
 
 
 def main(folder):
-    enable_at = float(os.environ.get("STARTUP_ENABLE_AT", "2.2e-6"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    for name, value in figures(read_waveform(Path(folder, "startup_wave.txt")), enable_at, vdd).items():
+    for name, value in figures(read_waveform(Path(folder, "startup_wave.txt")), vdd).items():
         print(f"{name} = {value:.6g}")
 
 

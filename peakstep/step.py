@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from peakstep.measure import MeasureError, command, read_rows
+from peakstep.measure import MeasureError, command, read_rows, window_average
 
 EDGES = {"heavy": 5e-6, "light": 25e-6}
 STOP = 45e-6
@@ -16,14 +16,6 @@ def read_waveform(path):
     if samples[-1][0] < STOP * 0.999:
         raise MeasureError(f"{path}: the run stops before {STOP * 1e6:g} us")
     return samples
-
-
-def window_average(samples, start, stop):
-    inside = [(t, v) for t, v in samples if start <= t <= stop]
-    if len(inside) < 2:
-        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(inside, inside[1:]))
-    return area / (inside[-1][0] - inside[0][0])
 
 
 def edge_figures(samples, start, stop):

@@ -141,12 +141,12 @@ def startup_rows(code, final, ready_at=50e-6, release_at=45e-6, vdd=1.8):
 
 
 def test_startup_known_answer():
-    result = startup.figures(startup_rows(22, 1.2034), enable_at=2.2e-6, vdd=1.8)
+    result = startup.figures(startup_rows(22, 1.2034), vdd=1.8)
     assert result["code"] == 22
     assert result["error_mv"] == pytest.approx(3.4, abs=1e-6)
     # vout enters the 1 % band at 45 us + 0.99 * 5 us
     assert result["ready_us"] == pytest.approx(45 + 4.95 - 2.2, abs=0.11)
-    assert startup.figures(startup_rows(9, 1.1966), enable_at=2.2e-6, vdd=1.8)["error_mv"] == pytest.approx(3.4, abs=1e-6)
+    assert startup.figures(startup_rows(9, 1.1966), vdd=1.8)["error_mv"] == pytest.approx(3.4, abs=1e-6)
 
 
 def test_startup_missing_and_garbled_input(tmp_path):
@@ -157,7 +157,7 @@ def test_startup_missing_and_garbled_input(tmp_path):
     for row in rows:
         row["cal"] = 1.8
     with pytest.raises(MeasureError):
-        startup.figures(rows, enable_at=2.2e-6, vdd=1.8)
+        startup.figures(rows, vdd=1.8)
 
 
 # butterworth placement
