@@ -28,7 +28,7 @@ Xldo vin 0 vout vref ibias cal eq trim0 trim1 trim2 trim3 trim4 cmp ldo
 Xlogic vin 0 clk en cmp cal eq trim0 trim1 trim2 trim3 trim4 ready trim_logic
 
 .control
-save v(vout) v(ready) v(clk) i(vsup)
+save v(vout) v(ready) v(clk) i(vsup) @rload[i]
 save @m.xldo.xbias.xmn0a.msky130_fd_pr__nfet_01v8[id] @m.xldo.xbias.xmn0b.msky130_fd_pr__nfet_01v8[id] @m.xldo.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]
 save @m.xldo.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xldo.xcore.xea1.xmt1.msky130_fd_pr__pfet_01v8[id] @m.xldo.xcore.xea1.xmt2.msky130_fd_pr__pfet_01v8[id]
 save @m.xldo.xcore.xea1.xmt3.msky130_fd_pr__pfet_01v8[id] @m.xldo.xcore.xea1.xmt4.msky130_fd_pr__pfet_01v8[id] @m.xldo.xcore.xea2.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -40,7 +40,7 @@ tran 10n 80u 0 20n
 
 * supply less load, in uA
 let supply = -i(vsup)
-let load = v(vout) / (1.2 / 100u)
+let load = @rload[i]
 meas tran supply_a avg supply from=70u to=80u
 meas tran load_a avg load from=70u to=80u
 meas tran ready_v find v(ready) at=70u

@@ -4,15 +4,13 @@
 
 .param iload=1m cload=100p
 .param vdd=1.8
-.param enable_at=2.2u stop=80u
+.param enable_at=2.2u
 
 Vsup sup 0 {vdd}
 Rsup sup vin 0.1
 Vrefs refs 0 0.6
 Rref refs vref 10k
 Ibias vin ibias 1u
-
-* resistive load, so vout starts at 0 V with the pass device off
 
 * 1 MHz calibration clock, en held low over two rising edges
 Vclock clock_source 0 pulse(0 {vdd} 0.5u 20n 20n 480n 1u)
@@ -25,6 +23,7 @@ Cenable en 0 5f
 Xldo vin 0 vout vref ibias cal eq trim0 trim1 trim2 trim3 trim4 cmp ldo
 Xlogic vin 0 clk en cmp cal eq trim0 trim1 trim2 trim3 trim4 ready trim_logic
 
+* resistive load, so vout starts at 0 V with the pass device off
 Rload vout 0 {1.2/iload}
 Cload vout 0 {cload}
 
