@@ -2,8 +2,9 @@ ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 LOGIC := $(ROOT)/build/logic
 LOGIC_SOURCES := $(ROOT)/rtl/trim_sar_cosim.sv $(ROOT)/rtl/trim_sar.sv
 STARTUP_RUN := $(ROOT)/build/signoff/ldo.sim.startup/spec/startup/typical
+CORNERS := typical,slow_cold,fast_hot
 
-.PHONY: all logic startup test signoff clean
+.PHONY: all logic startup test signoff branches operating clean
 
 all: logic
 
@@ -25,6 +26,13 @@ startup: logic
 	cd $(ROOT) && signoff sim signoff/ldo.toml startup --corner typical --samples 0
 	cd $(ROOT) && python3 -m peakstep.plot $(STARTUP_RUN) build/startup.png
 	@echo "start-up plot: build/startup.png"
+
+# schematic only, since these probe devices inside the core
+branches: logic
+	cd $(ROOT) && signoff sim benches/schematic.toml branches --corner $(CORNERS) --schematic --samples 0
+
+operating:
+	cd $(ROOT) && signoff sim benches/schematic.toml operating --corner $(CORNERS) --schematic --samples 0
 
 test: logic
 	cd $(ROOT) && python3 -m pytest -q tests

@@ -1,31 +1,9 @@
 * enable, calibration and start-up of the whole regulator with its logic
-.include ../cells/ldo.spice
-.include trim_logic.inc
+.include whole_circuit.inc
 
 .param iload=1m cload=100p
 .param vdd=1.8
-.param enable_at=2.2u
-
-Vsup sup 0 {vdd}
-Rsup sup vin 0.1
-Vrefs refs 0 0.6
-Rref refs vref 10k
-Ibias vin ibias 1u
-
-* 1 MHz calibration clock, en held low over two rising edges
-Vclock clock_source 0 pulse(0 {vdd} 0.5u 20n 20n 480n 1u)
-Rclock clock_source clk 1k
-Cclock clk 0 5f
-Venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+20n} {vdd})
-Renable enable_source en 1k
-Cenable en 0 5f
-
-Xldo vin 0 vout vref ibias cal eq trim0 trim1 trim2 trim3 trim4 cmp ldo
-Xlogic vin 0 clk en cmp cal eq trim0 trim1 trim2 trim3 trim4 ready trim_logic
-
-* resistive load, so vout starts at 0 V with the pass device off
-Rload vout 0 {1.2/iload}
-Cload vout 0 {cload}
+.param clock_pulses=0
 
 .control
 save v(vout) v(ready) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

@@ -1,7 +1,8 @@
 """Error after trim when the code found at one end of the temperature range is held at the other.
 
 One seed's mismatch is the same in both runs, because both decks hold the same ldo instance first
-and the logic, the sources and the forced levels carry no random parameters.
+and the logic, the sources and the forced levels carry no random parameters. Each run takes its
+process, supply and seed from the corner's header and only the temperature from ENDS.
 """
 
 import os
@@ -14,47 +15,60 @@ from peakstep.measure import MeasureError, command
 
 ROOT = Path(__file__).resolve().parents[1]
 ENDS = (-40, 85)
+CALIBRATE_STOP = "80u"
 HOLD_STOP = "30u"
+PARAMETERS = ".param iload=1m cload=100p\n.param clock_pulses=0\n"
 
 
 def without_includes(text):
     return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
 
 
-def bench_body():
-    """The start-up deck less its title, includes and end."""
-    lines = (ROOT / "benches" / "startup.sp").read_text().split("\n")[1:]
-    return "\n".join(line for line in lines if not line.lower().startswith((".include", ".end")) or line.lower().startswith(".endc"))
-
-
 def circuit():
+    """The cells from the sign-off netlist, the top level above them and the logic."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    upper = [without_includes((ROOT / "cells" / name).read_text()) for name in ("core.spice", "ldo.spice")]
+    top = without_includes((ROOT / "cells" / "ldo.spice").read_text())
     logic = (ROOT / "benches" / "trim_logic.inc").read_text().replace("$ROOT", str(ROOT))
-    return "\n".join([netlist, *upper, logic])
+    return "\n".join([netlist, top, logic])
+
+
+def stimulus():
+    return PARAMETERS + without_includes((ROOT / "benches" / "whole_circuit.inc").read_text())
 
 
 def header(temperature):
+    """The corner's header, which sets its process, supply and seed, at another temperature."""
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temperature}", text)
     if count != 1:
         raise MeasureError("the header has no single .temp line")
+    if not re.search(r"(?m)^\.param vdd=", text):
+        raise MeasureError("the header sets no vdd")
     return text
 
 
+def calibrated(body):
+    return body + f"""
+.control
+save {" ".join(f"v({name})" for name in startup.COLUMNS)}
+tran 10n {CALIBRATE_STOP} 0 20n
+wrdata startup_wave.txt {" ".join(f"v({name})" for name in startup.COLUMNS)}
+.endc"""
+
+
 def held(body, code, vdd):
-    """The start-up body with the logic replaced by levels that hold the code with the loop closed."""
+    """The stimulus with the logic replaced by levels that hold the code with the loop closed."""
     levels = [("cal", 0), ("eq", 0)] + [(f"trim{bit}", vdd if code >> bit & 1 else 0) for bit in range(5)]
     sources = "\n".join(f"Vhold_{name} hold_{name} 0 {level}\nRhold_{name} hold_{name} {name} 1k" for name, level in levels)
     body, count = re.subn(r"(?m)^Xlogic .*$", sources, body)
     if count != 1:
-        raise MeasureError("the start-up deck has no single Xlogic line")
-    control = f""".control
+        raise MeasureError("the whole-circuit stimulus has no single Xlogic line")
+    return body + f"""
+.control
 save v(vout)
 tran 10n {HOLD_STOP} 0 20n
 meas tran vout_held avg v(vout) from=25u to={HOLD_STOP}
 .endc"""
-    return re.sub(r"(?ms)^\.control.*^\.endc", control, body)
 
 
 def run(folder, name, text):
@@ -69,9 +83,9 @@ def run(folder, name, text):
 
 
 def direction(folder, calibrate_at, hold_at, vdd):
-    body = bench_body()
+    body = stimulus()
     name = f"calibrate_{calibrate_at}".replace("-", "m")
-    run(folder, name, header(calibrate_at) + circuit() + "\n" + body)
+    run(folder, name, header(calibrate_at) + circuit() + "\n" + calibrated(body))
     wave = folder / f"{name}_wave.txt"
     (folder / "startup_wave.txt").rename(wave)
     found = startup.figures(startup.read_waveform(wave), vdd)

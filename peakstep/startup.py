@@ -6,7 +6,7 @@ from pathlib import Path
 from peakstep.measure import MeasureError, command, read_rows, window_average
 
 TARGET = 1.2
-ENABLE_AT = 2.2e-6  # enable_at of the start-up deck
+ENABLE_AT = 2.2e-6  # enable_at of benches/whole_circuit.inc
 BAND = 0.01
 SETTLED_WINDOW = 2e-6
 COLUMNS = ("vout", "ready", "cal", "trim0", "trim1", "trim2", "trim3", "trim4")
