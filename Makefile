@@ -3,8 +3,9 @@ LOGIC := $(ROOT)/build/logic
 LOGIC_SOURCES := $(ROOT)/rtl/trim_sar_cosim.sv $(ROOT)/rtl/trim_sar.sv
 STARTUP_RUN := $(ROOT)/build/signoff/ldo.sim.startup/spec/startup/typical
 CORNERS := typical,slow_cold,fast_hot
+LIGHT_LOADS := 0,1u,2u,5u,10u,15u,20u,25u,30u,40u,50u,70u,100u
 
-.PHONY: all logic startup test signoff branches operating clean
+.PHONY: all logic startup test signoff branches operating light-load clean
 
 all: logic
 
@@ -33,6 +34,14 @@ branches: logic
 
 operating:
 	cd $(ROOT) && signoff sim benches/schematic.toml operating --corner $(CORNERS) --schematic --samples 0
+
+# loop margin down to no load, and the lowest load that keeps 45 degrees
+# signoff sim exits 1 on the points below the row's 70 uA, so the script checks that every point ran.
+light-load:
+	-cd $(ROOT) && signoff sim signoff/ldo.toml loop --corner $(CORNERS) --at iload=$(LIGHT_LOADS) \
+		--at cload=20p,100p --out build/light_load > build/light_load.log 2>&1
+	cd $(ROOT) && python3 -m peakstep.lightload build/light_load/spec/values.csv \
+		--corners $(CORNERS) --cloads 20p,100p --loads $(LIGHT_LOADS)
 
 test: logic
 	cd $(ROOT) && python3 -m pytest -q tests

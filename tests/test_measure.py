@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from peakstep import butterworth, drift, loopgain, startup, step
+from peakstep import butterworth, drift, lightload, loopgain, startup, step
 from peakstep.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -209,3 +209,53 @@ def test_drift_runs_keep_the_corner_supply(monkeypatch, tmp_path):
     for deck in (drift.header(85) + drift.calibrated(drift.stimulus()), drift.header(85) + drift.held(drift.stimulus(), 16, 1.65)):
         assert re.findall(r"(?m)^\.param vdd=.*$", deck) == [".param vdd=1.65"]
         assert re.findall(r"(?m)^\.temp .*$", deck) == [".temp 85"]
+
+
+# lowest load that keeps the margin
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},deg,schematic\n" for row, where, value in lines))
+
+
+def test_lowest_stable_load_in_both_orders(tmp_path):
+    points = [("0.0", -80), ("10u", -20), ("20u", 50), ("30u", 60)]
+    for order in (points, points[::-1]):
+        lines = [("phase_margin", f"fast_hot cload=100p iload={load}", 99) for load, _ in order]
+        lines += [("phase_margin_light", f"fast_hot cload=100p iload={load}", margin) for load, margin in order]
+        write_values(tmp_path / "values.csv", lines)
+        margins = lightload.read_margins(tmp_path / "values.csv", ["fast_hot"], ["100p"], ["0", "10u", "20u", "30u"])
+        found = sorted(margins[("fast_hot", "100p")].items())
+        assert [load for load, _ in found] == pytest.approx([0.0, 10e-6, 20e-6, 30e-6])
+        assert [margin for _, margin in found] == [-80, -20, 50, 60]
+        assert lightload.lowest_stable(margins[("fast_hot", "100p")]) == pytest.approx(20e-6)
+
+
+def test_lowest_stable_load_stops_at_a_dip():
+    # 45 degrees at no load does not count when a heavier load of the sweep misses it
+    assert lightload.lowest_stable({0.0: 50, 10e-6: 40, 20e-6: 60}) == pytest.approx(20e-6)
+    assert lightload.lowest_stable({0.0: 50, 10e-6: 46}) == 0.0
+    assert lightload.lowest_stable({0.0: 50, 10e-6: 44.9}) is None
+
+
+def test_light_load_missing_and_garbled_input(tmp_path):
+    values = tmp_path / "values.csv"
+
+    def run(*grid):
+        arguments = ["--corners", "typical", "--cloads", "20p,100p", "--loads", ",".join(grid) or "5u"]
+        return subprocess.run([sys.executable, "-m", "peakstep.lightload", str(values), *arguments], cwd=ROOT,
+                              capture_output=True, text=True)
+
+    assert run().returncode == 1
+    write_values(values, [("phase_margin_light", "typical cload=20p iload=5u", 70),
+                          ("phase_margin_light", "typical cload=100p iload=5u", 70)])
+    assert run("5u").returncode == 0
+    # a point that did not run, a point not asked for, a garbled value, a point without its load
+    assert run("5u", "10u").returncode == 1
+    write_values(values, [("phase_margin_light", "typical cload=20p iload=5u", 70)])
+    assert run("5u").returncode == 1
+    write_values(values, [("phase_margin_light", "typical cload=20p iload=5u", 70),
+                          ("phase_margin_light", "typical cload=100p iload=5u", "nan?")])
+    assert run("5u").returncode == 1
+    write_values(values, [("phase_margin_light", "typical cload=20p iload=5u", 70),
+                          ("phase_margin_light", "typical cload=100p", 70)])
+    assert run("5u").returncode == 1
