@@ -2,7 +2,7 @@
 .subckt mf2 vin vss n1 ta pg cal cal_b nb
 
 * push, unbounded as n1 rises
-XMi push n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one ea1 load unit, 0.25 uA at the balanced n1
+XMi push n1 foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one ea1 load unit, 0.25 uA at the balanced n1
 XMpd push push vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpo1 pg push vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies, 0.5 uA idle
 XMpo2 pg push vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,7 +35,10 @@ XMqd tie tie qr vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 XMqi tie nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 28 nA
 
 * held off in calibration, q reset to its rest level
+* The foot switch opens the replica, because n1 sits near vin for half the decisions and XMsp alone
+* lost to the replica at slow_cold, drawing 36 uA from vin with the push pair on.
 XMsp push cal_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMif foot cal_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm, 0.1 mV at the idle current
 XMsn pull cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsq q cal_b qr vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
