@@ -7,7 +7,7 @@
 * L 0.2 gives gm/gds near 20 at 10 mA for 1.3 pF on pg. L 0.15 gives about 7, and 0.25 needs 1.5x the width for 1.8x the gate.
 * Diffusion per instance for even nf with 10 um fingers: nf/2 shared drains and nf/2+1 sources, each 0.29 um long,
 * so ad = 6*10*0.29, as = 7*10*0.29, pd = 6*2*(10+0.29), ps = 7*2*(10+0.29).
-XMpass vout pg vin vin sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=12 m=8 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 960 um, 13.6 mA at ss -40 C, 1.65 V, pg 0.35 V
+XMpass vout pg vin vin sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=12 m=9 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 1080 um, 13 mA at ss -40 C, 1.65 V with pg 24 mV above its 0.35 V floor
 
 * gate pull-up, on while cal_b is low
 XMpullup pg cal_b vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, pg only sinks leakage here

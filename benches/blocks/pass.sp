@@ -1,15 +1,11 @@
 * pass device operating points
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
-.param supply=1.65
-
 .include ../../cells/pass.spice
 
 * pass device with vout held and pg swept
-Vin vin 0 {supply}
+Vin vin 0 {vdd}
 Vout vout 0 1.2 ac 0
 Vpg pg 0 0 ac 1
-Vcal cal_run 0 {supply}
+Vcal cal_run 0 {vdd}
 Xpass vin pg vout cal_run pass
 
 * calibration, pg held by the pull-up alone
