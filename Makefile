@@ -3,9 +3,12 @@ LOGIC := $(ROOT)/build/logic
 LOGIC_SOURCES := $(ROOT)/rtl/trim_sar_cosim.sv $(ROOT)/rtl/trim_sar.sv
 STARTUP_RUN := $(ROOT)/build/signoff/ldo.sim.startup/spec/startup/typical
 CORNERS := typical,slow_cold,fast_hot
+SEEDS := 16
+CROSSINGS := slow_cold,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
+BLOCK_BENCHES := bias comparator mf2 trimdac pass divider tgate ctrl
 LIGHT_LOADS := 0,1u,2u,5u,10u,15u,20u,25u,30u,40u,50u,70u,100u
 
-.PHONY: all logic startup test signoff branches operating light-load clean
+.PHONY: all logic startup test signoff branches operating light-load crossings loop-mc clean
 
 all: logic
 
@@ -38,10 +41,27 @@ operating:
 # loop margin down to no load, and the lowest load that keeps 45 degrees
 # signoff sim exits 1 on the points below the row's 70 uA, so the script checks that every point ran.
 light-load:
+	mkdir -p $(ROOT)/build
 	-cd $(ROOT) && signoff sim signoff/ldo.toml loop --corner $(CORNERS) --at iload=$(LIGHT_LOADS) \
 		--at cload=20p,100p --out build/light_load > build/light_load.log 2>&1
 	cd $(ROOT) && python3 -m peakstep.lightload build/light_load/spec/values.csv \
 		--corners $(CORNERS) --cloads 20p,100p --loads $(LIGHT_LOADS)
+
+# each block's shortest bench at the crossings of the ranges, outside sign-off
+# A block that misses a bound makes signoff sim exit 1, and the script then lists it.
+crossings:
+	mkdir -p $(ROOT)/build
+	-cd $(ROOT) && signoff sim benches/schematic.toml $(BLOCK_BENCHES) loop --corner $(CROSSINGS) --samples 0 \
+		--schematic --out build/crossings > build/crossings.log 2>&1
+	cd $(ROOT) && python3 -m peakstep.crossings benches/schematic.toml build/crossings/spec/values.csv doc/crossings.md \
+		--corners $(CROSSINGS)
+
+# loop margin, quiescent current and mf2's idle current over fixed mismatch seeds, outside sign-off
+LOOP_MC := signoff sim benches/schematic.toml loop branches --corner $(CORNERS) --samples $(SEEDS) --schematic
+loop-mc: logic
+	-cd $(ROOT) && $(LOOP_MC) --out build/loop_mc > build/loop_mc.log 2>&1
+	cd $(ROOT) && python3 -m peakstep.mismatch benches/schematic.toml build/loop_mc/spec/values.csv doc/mismatch.md \
+		--corners $(CORNERS) --samples $(SEEDS) --command "$(LOOP_MC)"
 
 test: logic
 	cd $(ROOT) && python3 -m pytest -q tests

@@ -4,12 +4,12 @@
 + trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
 
 * cal pair
-Xcal cal_in vss vss vin vin cal sky130_fd_sc_hd__buf_2 $ x2, cal fans out to six switches, the dac half unit, mf2 and the nand
+Xcal cal_in vss vss vin vin cal sky130_fd_sc_hd__buf_2 $ x2, cal fans out to four transmission gates, the dac half unit, mf2 and the nand
 Xcal_b cal_in vss vss vin vin cal_b sky130_fd_sc_hd__inv_2 $ x2, same fan-out plus the pass-gate pull-up
 
 * eq pair
 Xeq eq_in vss vss vin vin eq sky130_fd_sc_hd__buf_1 $ one minimum switch in ea1
-Xeq_b eq_in vss vss vin vin eq_b sky130_fd_sc_hd__inv_1 $ both edges one gate from eq_in, so the switch charge cancels
+Xeq_b eq_in vss vss vin vin eq_b sky130_fd_sc_hd__inv_1 $ leads eq by about 0.1 ns, since buf_1 has two stages
 
 * trim pairs
 Xtrim0 t0_in vss vss vin vin trim0 sky130_fd_sc_hd__buf_1 $ each trim line drives one minimum dac switch

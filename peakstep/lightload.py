@@ -1,31 +1,25 @@
 """Lowest load that keeps the phase margin, from the values of a light-load sweep of the loop bench."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
 from peakstep.butterworth import number
-from peakstep.measure import MeasureError
+from peakstep.measure import MeasureError, read_values
 
 ROW = "phase_margin_light"
 FLOOR = 45.0
 
 
 def read_margins(path, corners, cloads, loads, row=ROW):
-    """{(corner, cload): {load in A: margin in degrees}} from the row's lines of a values.csv."""
+    """{(corner, cload): {load in A: margin in degrees}} from the row's values in a values.csv."""
     margins = {}
-    with open(path, newline="") as handle:
-        for number_, line in enumerate(csv.DictReader(handle), 2):
-            if line.get("row") != row:
-                continue
-            try:
-                corner, *points = line["where"].split()
-                point = dict(word.split("=", 1) for word in points)
-                key, load, value = (corner, point["cload"]), number(point["iload"]), float(line["value"])
-            except (KeyError, ValueError, AttributeError):
-                raise MeasureError(f"{path}:{number_}: not a light-load point: {line}") from None
-            margins.setdefault(key, {})[load] = value
+    for entry in read_values(path):
+        if entry.row != row:
+            continue
+        if "cload" not in entry.point or "iload" not in entry.point:
+            raise MeasureError(f"{path}: {row} at {entry.corner} {entry.point} is not a light-load point")
+        margins.setdefault((entry.corner, entry.point["cload"]), {})[number(entry.point["iload"])] = entry.value
     wanted = sorted(number(load) for load in loads)
     for key in ((corner, cload) for corner in corners for cload in cloads):
         found = sorted(margins.get(key, {}))

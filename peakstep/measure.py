@@ -1,9 +1,16 @@
 """Reading ngspice wrdata files, and the command line shared by the bench scripts."""
 
+import collections
+import csv
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+Value = collections.namedtuple("Value", "row corner point sample value")
 
 
 class MeasureError(Exception):
@@ -30,6 +37,42 @@ def read_rows(path, width, ordered=True):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     return rows
+
+
+def read_values(path):
+    """The rows' values that signoff sim leaves in spec/values.csv, each with its corner, its
+    parameter point (a dictionary of the words NAME=VALUE of its place) and its sample or None."""
+    values = []
+    with open(path, newline="") as handle:
+        for number, line in enumerate(csv.DictReader(handle), 2):
+            try:
+                corner, *words = line["where"].split()
+                sample = None
+                if "sample" in words:
+                    index = words.index("sample")
+                    sample = int(words[index + 1])
+                    del words[index:index + 2]
+                point = dict(word.split("=", 1) for word in words)
+                value = float(line["value"])
+            except (KeyError, TypeError, ValueError, AttributeError, IndexError):
+                raise MeasureError(f"{path}:{number}: not a row value: {line}") from None
+            if math.isnan(value):
+                raise MeasureError(f"{path}:{number}: nan")
+            values.append(Value(line["row"], corner, point, sample, value))
+    return values
+
+
+def circuit_revision(folders=("cells", "benches")):
+    """The last commit that changed the circuit and its benches, and whether the tree differs from it."""
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise MeasureError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    commit = git("log", "-1", "--format=%h", "--", *folders)
+    changed = git("status", "--porcelain", "--", *folders)
+    return commit + (", with uncommitted changes to cells or benches" if changed else "")
 
 
 def window_average(samples, start, stop):

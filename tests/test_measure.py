@@ -259,3 +259,140 @@ def test_light_load_missing_and_garbled_input(tmp_path):
     write_values(values, [("phase_margin_light", "typical cload=20p iload=5u", 70),
                           ("phase_margin_light", "typical cload=100p", 70)])
     assert run("5u").returncode == 1
+
+
+# blocks at the crossings
+
+CROSSINGS = """
+[[corner]]
+name = "cold"
+process = "ss"
+vdd = 1.65
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "hot"
+process = "ff"
+vdd = 1.65
+temp = 85
+res = "low"
+cap = "low"
+
+[[spec]]
+name = "tail"
+figure = "bias.tail_ua"
+min = 1.8
+max = 2.2
+unit = "uA"
+about = "tail current"
+
+[[spec]]
+name = "margin"
+figure = "loop.phase_margin_deg"
+min = 45
+unit = "deg"
+about = "phase margin"
+
+[[spec]]
+name = "margin_with_mismatch"
+figure = "loop.phase_margin_deg"
+min = 45
+samples = 16
+"""
+
+
+def write_crossings(folder, lines):
+    (folder / "crossings.toml").write_text(CROSSINGS)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line},x,schematic\n" for line in lines))
+    return subprocess.run([sys.executable, "-m", "peakstep.crossings", str(folder / "crossings.toml"), str(folder / "values.csv"),
+                           str(folder / "crossings.md"), "--corners", "cold,hot"], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_crossings_judge_each_block_at_each_crossing(tmp_path):
+    lines = ["tail,cold,1.9", "tail,hot,2.3", "margin,cold cload=20p iload=100u,60", "margin,hot cload=20p iload=100u,44.9",
+             "margin,cold cload=100p iload=100u,61", "margin,hot cload=100p iload=100u,62"]
+    for order in (lines, lines[::-1]):
+        done = write_crossings(tmp_path, order)
+        assert done.returncode == 0, done.stderr
+        text = (tmp_path / "crossings.md").read_text()
+        rows = {tuple(cell.strip() for cell in line.split("|")[1:3]): line for line in text.split("\n") if line.startswith("| bias") or line.startswith("| loop")}
+        assert rows[("bias", "cold")].split("|")[4].strip() == "met"
+        assert rows[("bias", "hot")].split("|")[4].strip() == "missed"
+        assert rows[("loop", "cold")].split("|")[4].strip() == "met"
+        assert rows[("loop", "hot")].split("|")[4].strip() == "missed"
+        misses = [line for line in text.split("\n") if line.startswith("- ")]
+        assert len(misses) == 2
+        assert any("tail current, 2.3 against 1.8 to 2.2 uA" in line for line in misses)
+        assert any("phase margin at cload=20p iload=100u, 44.9 against at least 45 deg" in line for line in misses)
+
+
+def test_crossings_missing_and_garbled_input(tmp_path):
+    # a row without a value at a crossing, a garbled value, no values file
+    assert write_crossings(tmp_path, ["tail,cold,1.9", "tail,hot,2.0", "margin,cold cload=20p,60"]).returncode == 1
+    assert write_crossings(tmp_path, ["tail,cold,1.9", "tail,hot,two", "margin,cold,60", "margin,hot,60"]).returncode == 1
+    assert write_crossings(tmp_path, ["tail,cold,1.9", "tail,hot,2.0", "margin,cold,60", "margin,hot,60"]).returncode == 0
+    (tmp_path / "values.csv").unlink()
+    done = subprocess.run([sys.executable, "-m", "peakstep.crossings", str(tmp_path / "crossings.toml"), str(tmp_path / "values.csv"),
+                           str(tmp_path / "crossings.md"), "--corners", "cold,hot"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+
+
+# mismatch of the loop and the quiescent current
+
+SCHEMATIC_ROWS = """
+[[spec]]
+name = "phase_margin_mismatch"
+figure = "loop.phase_margin_deg"
+min = 45
+
+[[spec]]
+name = "quiescent_mismatch"
+figure = "branches.iq_ua"
+max = 30
+
+[[spec]]
+name = "mf2_idle_mismatch"
+figure = "branches.mf2_ua"
+max = 6
+"""
+
+
+def run_mismatch(folder, lines, count=3):
+    (folder / "schematic.toml").write_text(SCHEMATIC_ROWS)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line},x,schematic\n" for line in lines))
+    return subprocess.run([sys.executable, "-m", "peakstep.mismatch", str(folder / "schematic.toml"), str(folder / "values.csv"),
+                           str(folder / "mismatch.md"), "--corners", "typical", "--samples", str(count), "--command", "sim"],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def mismatch_lines(margins, currents, idles):
+    lines = [f"phase_margin_mismatch,typical cload=100p iload=70u sample {k},{v}" for k, v in enumerate(margins, 1)]
+    lines += [f"quiescent_mismatch,typical sample {k},{v}" for k, v in enumerate(currents, 1)]
+    lines += [f"mf2_idle_mismatch,typical sample {k},{v}" for k, v in enumerate(idles, 1)]
+    return lines
+
+
+def test_mismatch_worst_seeds_in_both_orders(tmp_path):
+    lines = mismatch_lines([60, 44, 70], [8, 31, 9], [1.5, 1.2, 1.8])
+    for order in (lines, lines[::-1]):
+        done = run_mismatch(tmp_path, order)
+        assert done.returncode == 0, done.stderr
+        rows = {line.split("|")[2].strip(): [cell.strip() for cell in line.split("|")[3:7]]
+                for line in (tmp_path / "mismatch.md").read_text().split("\n") if line.startswith("| typical")}
+        assert rows["phase margin at cload=100p iload=70u (deg)"][:3] == ["44.0", "2", "58.0"]
+        assert rows["quiescent current (uA)"][:3] == ["31", "2", "16"]
+        assert rows["MF2 idle current (uA)"][:2] == ["1.8", "3"]
+        listed = [line for line in (tmp_path / "mismatch.md").read_text().split("\n") if line.startswith("- ")]
+        assert listed == ["- typical, sample 2: phase margin at cload=100p iload=70u 44",
+                          "- typical, sample 2: quiescent current (uA) 31"]
+
+
+def test_mismatch_missing_and_garbled_input(tmp_path):
+    lines = mismatch_lines([60, 50, 70], [8, 9, 9], [1.5, 1.2, 1.8])
+    assert run_mismatch(tmp_path, lines).returncode == 0
+    assert run_mismatch(tmp_path, lines[1:]).returncode == 1
+    assert run_mismatch(tmp_path, lines, count=4).returncode == 1
+    assert run_mismatch(tmp_path, [line.replace(",8", ",eight") for line in lines]).returncode == 1
+    assert run_mismatch(tmp_path, [line for line in lines if not line.startswith("mf2")]).returncode == 1
