@@ -1,11 +1,8 @@
 """doc/crossings.md from a run of the block benches at the crossings of the specification's ranges."""
 
-import argparse
-import sys
 import tomllib
-from pathlib import Path
 
-from peakstep.measure import ROOT, MeasureError, circuit_revision, read_values
+from peakstep.measure import ROOT, MeasureError, bound_text, circuit_revision, read_values, report_parser, script, within
 
 
 def read_rows(config):
@@ -22,19 +19,6 @@ def read_rows(config):
     return rows
 
 
-def bound(row):
-    unit = f" {row['unit']}" if row["unit"] else ""
-    if row["min"] is not None and row["max"] is not None:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if row["min"] is not None:
-        return f"at least {row['min']:g}{unit}"
-    return f"at most {row['max']:g}{unit}"
-
-
-def holds(row, value):
-    return (row["min"] is None or value >= row["min"]) and (row["max"] is None or value <= row["max"])
-
-
 def results(rows, corners, values):
     """{(bench, corner): [(row, point, value, met)]}, failing on a row that has no value at a corner."""
     table = {}
@@ -45,7 +29,7 @@ def results(rows, corners, values):
             if not found:
                 raise MeasureError(f"{row['name']} has no value at {corner}")
             for point, value in found:
-                table.setdefault((row["bench"], corner), []).append((row, point, value, holds(row, value)))
+                table.setdefault((row["bench"], corner), []).append((row, point, value, within(row, value)))
     return table
 
 
@@ -67,9 +51,9 @@ def document(config_path, corners, table, revision):
         figures = []
         for row, point, value, met in entries:
             place = f" at {point}" if point else ""
-            figures.append(f"{row['figure']}{place} {value:.4g} ({bound(row)})")
+            figures.append(f"{row['figure']}{place} {value:.4g} ({bound_text(row)})")
             if not met:
-                misses.append(f"- {bench} at {corner}: {row['about']}{place}, {value:.4g} against {bound(row)}.")
+                misses.append(f"- {bench} at {corner}: {row['about']}{place}, {value:.4g} against {bound_text(row)}.")
         result = "met" if all(met for *_, met in entries) else "missed"
         lines.append(f"| {bench} | {corner} | {'; '.join(figures)} | {result} | {bench}/{corner} |")
     lines += ["", "## Misses", ""]
@@ -78,12 +62,7 @@ def document(config_path, corners, table, revision):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("config", type=Path)
-    parser.add_argument("values", type=Path)
-    parser.add_argument("output", type=Path)
-    parser.add_argument("--corners", required=True, type=lambda text: text.split(","))
-    args = parser.parse_args(argv)
+    args = report_parser(__doc__).parse_args(argv)
     config = tomllib.loads(args.config.read_text())
     for name in config.get("include", []) if isinstance(config.get("include"), list) else [config.get("include")]:
         if name:
@@ -101,7 +80,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"Error: {error}")
+    script(main)

@@ -1,11 +1,10 @@
 """Lowest load that keeps the phase margin, from the values of a light-load sweep of the loop bench."""
 
 import argparse
-import sys
 from pathlib import Path
 
 from peakstep.butterworth import number
-from peakstep.measure import MeasureError, read_values
+from peakstep.measure import MeasureError, read_values, script
 
 ROW = "phase_margin_light"
 FLOOR = 45.0
@@ -58,7 +57,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        sys.exit(f"Error: {error}")
+    script(main)

@@ -1,11 +1,13 @@
 """Reading ngspice wrdata files, and the command line shared by the bench scripts."""
 
+import argparse
 import collections
 import csv
 import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,6 +75,38 @@ def circuit_revision(folders=("cells", "benches")):
     commit = git("log", "-1", "--format=%h", "--", *folders)
     changed = git("status", "--porcelain", "--", *folders)
     return commit + (", with uncommitted changes to cells or benches" if changed else "")
+
+
+def bound_text(row):
+    """A row's bounds in words, such as 'at least 45 deg'."""
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if row.get("min") is not None and row.get("max") is not None:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if row.get("min") is not None:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def within(row, value):
+    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+
+
+def report_parser(description):
+    """Command line of the scripts that write a record from a configuration and its values.csv."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("config", type=Path)
+    parser.add_argument("values", type=Path)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--corners", required=True, type=lambda text: text.split(","))
+    return parser
+
+
+def script(main):
+    """Run a script's main and turn a failure into an Error line and exit status 1."""
+    try:
+        main()
+    except (MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"Error: {error}")
 
 
 def window_average(samples, start, stop):

@@ -1,12 +1,9 @@
 """doc/mismatch.md from the mismatch runs of the loop and the quiescent current."""
 
-import argparse
 import statistics
-import sys
 import tomllib
-from pathlib import Path
 
-from peakstep.measure import MeasureError, circuit_revision, read_values
+from peakstep.measure import MeasureError, bound_text, circuit_revision, read_values, report_parser, script, within
 
 MARGIN = "phase_margin_mismatch"
 QUIESCENT = "quiescent_mismatch"
@@ -36,9 +33,7 @@ def spread(found):
 
 
 def misses(found, row):
-    low, high = row.get("min"), row.get("max")
-    return [(sample, value) for sample, value in sorted(found.items())
-            if (low is not None and value < low) or (high is not None and value > high)]
+    return [(sample, value) for sample, value in sorted(found.items()) if not within(row, value)]
 
 
 def document(corners, count, rows, values, revision, command):
@@ -71,19 +66,14 @@ def document(corners, count, rows, values, revision, command):
             mean, sigma = spread(found)
             lines.append(f"| {corner} | {label} | {value:.3g} | {sample} | {mean:.3g} | {sigma:.2g} |")
             listed += [(corner, label, sample, value) for sample, value in misses(found, rows[name])]
-    bounds = ", ".join(f"{name} {'at least ' + format(row['min'], 'g') if 'min' in row else 'at most ' + format(row['max'], 'g')}"
-                       for name, row in rows.items())
+    bounds = ", ".join(f"{name} {bound_text(row)}" for name, row in rows.items())
     lines += ["", f"Seeds under a row ({bounds}):", ""]
     lines += [f"- {corner}, sample {sample}: {label} {value:.4g}" for corner, label, sample, value in listed] or ["None."]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("config", type=Path)
-    parser.add_argument("values", type=Path)
-    parser.add_argument("output", type=Path)
-    parser.add_argument("--corners", required=True, type=lambda text: text.split(","))
+    parser = report_parser(__doc__)
     parser.add_argument("--samples", required=True, type=int)
     parser.add_argument("--command", required=True, help="the signoff sim command that made the values")
     args = parser.parse_args(argv)
@@ -97,7 +87,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"Error: {error}")
+    script(main)
