@@ -2,6 +2,7 @@ Design review
 =============
 
 The plan was reviewed once before design work, and a second set of cases was read against it later.
+The first landing was then reviewed on its netlists and waveforms (rows L1 to L4 and P1 to P3).
 Each row gives the failing case, its severity, the fix or the reason for none, and what covers it
 now. A row whose cover is not built says so.
 
@@ -38,7 +39,9 @@ now. A row whose cover is not built says so.
      - pg swings about 0.6 V at slow_cold, so 25 uA from MF2 uses most of the edge.
      - moderate
      - MF2 is class AB in both directions, so neither current is set by its bias.
-     - undershoot and overshoot rows at slow_cold and 20 pF.
+     - undershoot and overshoot rows at slow_cold and 20 pF. The mf2 block bench (make crossings)
+       measures 10.3 uA sourced and 6.1 uA sunk at slow_cold for a rail step of n1, short of the
+       50 uA. It stands in signoff/pending as mf2_step_current; the step rows are met.
    * - R5
      - Whole-circuit transients of 90 to 150 s make CI an hour on two cores.
      - serious on 2 cores
@@ -63,7 +66,9 @@ now. A row whose cover is not built says so.
        ea2.
      - moderate
      - Their n1-side devices are units of ea1's load.
-     - quiescent row, with the branch currents printed by the iq bench; phase_margin rows.
+     - quiescent row; phase_margin rows; the branch currents of make branches at every corner;
+       make loop-mc, which runs the loop, the quiescent current and MF2's idle current on 16 seeds
+       at each corner (doc/mismatch.md).
    * - R9
      - A standard-threshold input pair leaves the tail without headroom at slow_cold.
      - moderate
@@ -88,3 +93,49 @@ now. A row whose cover is not built says so.
      - Undershoot and overshoot are the largest excursions below and above the settled value over
        both edges, each from its edge to the end of its window.
      - peakstep/step.py and its tests with a dip after the release.
+   * - L1
+     - The loop had margin only from the minimum load up: 34 degrees at 70 uA and -1 degree at
+       50 uA at fast_hot and 100 pF, and the light edge of the load step rang at 1.4 MHz.
+     - serious
+     - C1 doubled to 3.93 pF, near the Butterworth value at fast_hot and 60 uA. The first stage's
+       bias is unchanged. No keeper is built, so a minimum load of 25 uA remains at 100 pF.
+     - phase_margin_light (45 degrees at 70 uA, every corner, 20 and 100 pF); make light-load.
+   * - L2
+     - The held-code drift row ran at the typical process only, and its decks took vdd from the
+       start-up body, so every corner's drift run was made at 1.8 V.
+     - moderate
+     - trim_drift_corners runs three seeds at slow_cold and fast_hot. The drift decks take the
+       supply from the corner's header alone.
+     - trim_drift and trim_drift_corners; a test that the drift decks hold one supply line.
+   * - L3
+     - The pass gate kept 7 mV above its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V, with no
+       wiring resistance.
+     - moderate
+     - A ninth pass copy, which leaves 24 mV, and a vin wiring limit of 1 ohm in the pin table.
+     - pass_floor in make crossings; the dropout row at slow_cold.
+   * - L4
+     - The start-up and quiescent decks repeated one stimulus, and the drift script read the
+       start-up deck's body.
+     - style
+     - benches/whole_circuit.inc, read by both decks and the drift script.
+     - the startup, quiescent and drift rows.
+   * - P1
+     - A first-stage bias that follows the load would give the DAC another worth in calibration
+       than at 1 mA.
+     - serious
+     - The first stage's bias is fixed. The light-load repair changes only C1.
+     - trim_error rows.
+   * - P2
+     - Signed benches probed devices inside the core, and the drift script built its netlist from
+       the core's schematic file, which would fail or silently simulate the schematic after
+       extraction.
+     - serious
+     - The signed benches reach the core through its ports and the nets above it. The branch
+       currents and the operating gm moved to benches/schematic.toml (make branches, make
+       operating). core is listed as a leaf, so the drift script takes it from the sign-off netlist.
+     - the run of every row of signoff/ldo.toml on this configuration.
+   * - P3
+     - Some planted faults cannot be caught, such as a broken centroid or C_ff on the wrong node.
+     - moderate
+     - The first circuit fault swaps the phases of C1's switch, which leaves C1 open in regulation.
+     - the fault check of signoff run, which the phase_margin row fails at every corner.

@@ -23,26 +23,44 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, on th
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| error after trim, nominal devices | 10 mV | 2.28 mV | fast_hot |
-| error after trim, ten seeds at typical | 10 mV | 2.46 mV | typical sample 1 |
-| error after trim, three seeds at each other corner | 10 mV | 2.84 mV | fast_hot sample 1 |
-| error with the code held across -40 and 85 C, ten seeds | 10 mV | 4.54 mV | typical sample 4 |
-| enable to trimmed output within 1 % | 100 us | 42.7 us | slow_cold |
-| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 52.1 deg | fast_hot, 100 uA, 100 pF |
-| undershoot, both edges | 300 mV | 240 mV | fast_hot, 100 pF |
-| overshoot, both edges | 300 mV | 151 mV | fast_hot, 20 pF |
-| recovery after the heavy edge | 5 us | 1.02 us | slow_cold, 20 pF |
-| recovery after the light edge | 5 us | 2.80 us | fast_hot, 100 pF |
-| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0097 % | slow_cold, -40 C |
-| quiescent current at 100 uA, clock stopped | 30 uA | 8.33 uA | typical |
-| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 27.2 dB | slow_cold, 100 pF |
-| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 181 uVrms | fast_hot |
+| error after trim, nominal devices | 10 mV | 2.53 mV | fast_hot |
+| error after trim, ten seeds at typical | 10 mV | 4.01 mV | typical sample 1 |
+| error after trim, three seeds at each other corner | 10 mV | 4.42 mV | fast_hot sample 1 |
+| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 4.73 mV | typical sample 4 |
+| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 4.17 mV | fast_hot sample 1 |
+| enable to trimmed output within 1 % | 100 us | 44.3 us | slow_cold |
+| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 74.7 deg | slow_cold, 100 uA, 100 pF |
+| phase margin at 70 uA, 20 and 100 pF | 45 deg | 74.1 deg | slow_cold, 100 pF |
+| undershoot, both edges | 300 mV | 234 mV | fast_hot, 100 pF |
+| overshoot, both edges | 300 mV | 174 mV | fast_hot, 20 pF |
+| recovery after the heavy edge | 5 us | 1.38 us | slow_cold, 20 pF |
+| recovery after the light edge | 5 us | 1.54 us | typical, 100 pF |
+| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C |
+| quiescent current at 100 uA, clock stopped | 30 uA | 8.45 uA | typical |
+| supply rejection at 100 kHz, 10 mA (stretch, missed) | 26 dB | 20.9 dB | slow_cold, 100 pF |
+| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 151 uVrms | fast_hot |
+
+The phase margin at 70 uA is a row of the project's own, below the specified minimum load. The loop keeps 45 degrees down to 25 uA with 100 pF and 5 uA with 20 pF at every corner (`make light-load`, schematic), so the regulator still has a minimum load there. C1 was doubled to reach that, which lowered the supply rejection at 100 kHz under its stretch row (doc/design.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md.
 
 The rows on the Python model, the logic bench, the OpenROAD flow and the core layout are not built yet. They stand in signoff/pending with every other open item, and CI prints that list.
 
 ![start-up at typical](doc/startup.png)
 
 The start-up plot is made by `make startup` (peakstep/plot.py, from the typical run of the start-up bench) and copied to doc/startup.png.
+
+## Pins
+
+| pin | function | wiring limit |
+|---|---|---|
+| vin | supply, 1.65 to 1.95 V, shared with the pixel array | under 1 ohm from the supply to the pass device |
+| vss | ground | carries only the idle current |
+| vout | 1.2 V to the readout logic, 20 to 100 pF of its own, up to 10 mA | under 0.5 ohm from the pin to the load |
+| vref | 0.6 V reference | the benches drive it through 10 kohm |
+| ibias | 1 uA bias current into the regulator | |
+| cal, eq, trim[4:0] | calibration controls from trim_sar, through ctrl's kit cells | |
+| cmp | comparator decision to trim_sar | |
+
+The vin limit keeps 11 mV of the pass gate's 24 mV margin over its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V. The vout limit holds the drop to the load under 0.5 mV at the 1 mA where the error after trim is judged, since the divider senses at the pin (doc/notes/pass.md).
 
 ## Sign-off
 
@@ -56,6 +74,10 @@ On a fresh machine of the project's kind:
 |---|---|
 | `make startup` | builds the logic, runs the whole regulator at typical with its logic in ngspice, prints ready time, code and error, and draws build/startup.png |
 | `make test` | builds the logic and runs the tests (pytest) |
+| `make light-load` | sweeps the loop from no load to 100 uA at each corner and prints the lowest load that keeps 45 degrees |
+| `make crossings` | runs each block's bench at the crossings of the ranges and writes doc/crossings.md |
+| `make loop-mc` | runs the loop and the quiescent current on 16 mismatch seeds at each corner and writes doc/mismatch.md |
+| `make branches`, `make operating` | print every branch current and the loop's gm values at each corner, on the schematic only |
 | `bash .ci/run` | what CI runs: installs what it uses, builds, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 The tools are ngspice 45 with XSPICE d_cosim, Verilator, GNU make and g++, Python 3 with pytest and matplotlib, the SKY130 PDK under PDK_ROOT and `signoff`.
@@ -66,8 +88,8 @@ The tools are ngspice 45 with XSPICE d_cosim, Verilator, GNU make and g++, Pytho
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, ldo.spice at the top |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
-| benches/ | the sign-off decks, the d_cosim include and block benches |
-| peakstep/ | measurement scripts of the benches, the Butterworth sizing script and the plot |
+| benches/ | the sign-off decks, the whole-circuit stimulus and d_cosim includes, the block benches, and benches/schematic.toml for the runs on the schematic only |
+| peakstep/ | measurement scripts of the benches, the Butterworth sizing script, the plot and the generators of doc/crossings.md and doc/mismatch.md |
 | signoff/ | ldo.toml, the copy of the locked limits, and the pending list |
-| doc/ | design notes, the review table, and notes on design failures |
-| tests/ | tests of the measurement scripts and the logic smoke test, with their cases |
+| doc/ | design notes, the review table, the crossings and mismatch records, and notes on design failures |
+| tests/ | tests of the measurement scripts and the logic smoke test, with their cases, and the planted faults |

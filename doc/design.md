@@ -8,22 +8,35 @@ The compensation follows the third-order Butterworth placement of nested Miller 
     C2  = gm2e gm3 / (2 GBW (gm3 - gm2e))
     C1  = beta gm1 / GBW,  beta = 0.5
 
-The transconductances come from the operating bench (benches/operating.sp, an operating-point print at the end of a 20 us transient, code forced to 10000), run as `signoff sim signoff/ldo.toml operating --corner typical,slow_cold` on the schematic. gm1 is one side of the input pair, gm2 the class-A stage, and gmf2 counts both MF2 paths through their 1:2 output mirrors, with the pull path at full gm although its coupling capacitor passes about 0.95 of n1 to the gate. The simulated crossover and phase margin are from the loop bench (Tian's method at fb) at 100 uA and 100 pF, `signoff sim signoff/ldo.toml loop --corner typical,slow_cold --at iload=100u --at cload=100p`.
+The transconductances come from the operating bench (benches/operating.sp, an operating-point print at the end of a 20 us transient, code forced to 10000), run on the schematic by `make operating`. gm1 is one side of the input pair, gm2 the class-A stage, and gmf2 counts both MF2 paths through their 1:2 output mirrors, with the pull path at full gm although its coupling capacitor passes about 0.95 of n1 to the gate. The simulated crossover and phase margin are from the loop bench (Tian's method at fb) at 100 uA and 100 pF, `signoff sim signoff/ldo.toml loop --at iload=100u --at cload=100p`.
 
-| quantity | typical | slow_cold |
+| quantity | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| gm1 (uS) | 18.2 | 19.7 | 17.4 |
+| gm2 (uS) | 5.20 | 4.90 | 5.40 |
+| gmf2 (uS) | 17.6 | 17.5 | 18.1 |
+| gmf2 / gm2 | 3.39 | 3.56 | 3.35 |
+| gm3 at 100 uA (mS) | 1.59 | 2.02 | 1.38 |
+| GBW of the placement, (gm3 - gm2e) / 4 CL (kHz) | 623 | 796 | 540 |
+| GBW with the drawn C1, beta gm1 / C1 (kHz) | 368 | 398 | 352 |
+| crossover, simulated (kHz) | 367 | 347 | 404 |
+| phase margin, simulated (deg) | 74.9 | 74.7 | 75.2 |
+
+The placement at slow_cold gives C1 = 1.97 pF and C2 = 2.26 pF. C2 is drawn at 2.11 pF and with the pass device's Cgd of about 75 fF gives 2.19 pF. C1 is drawn at 3.93 pF, twice the placement's value. At fast_hot the pass device's gm3 is lowest for a given current and the MIM is at its low corner, so with the slow_cold value the output pole fell under the crossover below 100 uA (doc/notes/light_load_margin.md). The same equations at fast_hot and 60 uA give C1 = 4.2 pF. Both capacitors are arrays of four MIM units, because the kit's generator stops at 30 um a side, and both exceed the capacitance of their nodes: pg carries 1.0 to 1.5 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
+
+The lower crossover costs supply rejection at 100 kHz, which follows the loop gain there. The psrr bench at slow_cold and 100 pF gives 27.1 dB with C1 at 1.97 pF, 23.5 dB at 2.95 pF and 20.9 dB at 3.93 pF (scratch runs of the signed deck with C1 scaled), so the stretch row of 26 dB is missed.
+
+## Load range
+
+Below the minimum load of 100 uA the output pole gm3/CL keeps falling with the pass current, while the crossover stays. `make light-load` sweeps the loop bench from no load to 100 uA at each corner and both load capacitances, and prints the lowest load from which every heavier load of the sweep keeps 45 degrees. On the schematic it gives:
+
+| corner | 20 pF | 100 pF |
 |---|---|---|
-| gm1 (uS) | 18.2 | 19.7 |
-| gm2 (uS) | 5.17 | 4.88 |
-| gmf2 (uS) | 17.6 | 17.4 |
-| gmf2 / gm2 | 3.41 | 3.58 |
-| gm3 at 100 uA (mS) | 1.59 | 2.03 |
-| GBW by hand (kHz) | 623 | 798 |
-| crossover, simulated (kHz) | 759 | 688 |
-| phase margin, simulated (deg) | 55.2 | 56.8 |
-| C1 by hand at slow_cold (pF) | | 1.96 |
-| C2 by hand at slow_cold (pF) | | 2.25 |
+| typical | 5 uA | 25 uA |
+| slow_cold | 5 uA | 20 uA |
+| fast_hot | 5 uA | 25 uA |
 
-C1 is drawn at 1.95 pF. C2 is drawn at 2.10 pF and with the pass device's Cgd of about 70 fF gives 2.17 pF, which was the placement's value for the first estimate of gmf2 (16.7 uS). The present operating point gives 2.25 pF, 4 % more. Both capacitors exceed the capacitance of their nodes. pg carries 0.9 to 1.3 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
+The grid is 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA. Below those loads the margin falls to negative values within a few microamperes, so the regulator has a minimum load of 25 uA with 100 pF, against no minimum load as an aim. A keeper at vout that gives way by 100 uA would remove it and is not built. The project's own row phase_margin_light holds 45 degrees at 70 uA at every corner with 20 and 100 pF, and the signed run gives 74.1 degrees at worst there.
 
 ## Blocks
 
@@ -31,16 +44,16 @@ C1 is drawn at 1.95 pF. C2 is drawn at 2.10 pF and with the pass device's Cgd of
 |---|---|---|
 | bias | mirrors the 1 uA bench current into pb and nb | 2.00 with the bench current |
 | ea1 | pfet_01v8_lvt pair, 2 uA tail, mirror of four nfet_01v8_lvt units a side, eq switch n1 to ta | 1.99 |
-| ea2 | class A, a load unit at n1 into a 1:1 lvt mirror, a 0.25 uA sink at g2 | 0.58 |
-| mf2 | push through a load unit at n1 and a 1:2 mirror, pull through a capacitively coupled PMOS and a 1:2 NMOS mirror | 1.48 |
+| ea2 | class A, a load unit at n1 into a 1:1 lvt mirror, a 0.25 uA sink at g2 | 0.62 |
+| mf2 | push through a load unit at n1 and a 1:2 mirror, pull through a capacitively coupled PMOS and a 1:2 NMOS mirror | 1.56 |
 | trimdac | 31 unit sinks of 12.1 nA in binary groups, steered to ta or n1, plus the half unit during calibration | 0.33 |
 | ccomp | C1 and C2, cap_mim_m3_1 | |
 | tgate | transmission gate, 1 um devices | |
-| pass | pfet_01v8, 960 um by 0.2 um, and the pg pull-up | |
+| pass | pfet_01v8, 1080 um by 0.2 um, and the pg pull-up | |
 | divider | res_high_po, two halves of four 0.69 by 160 um segments, two dummies, C_ff of about 40 fF | 2 |
 | ctrl | kit buffers and inverters for the control lines, nand2 gate from g2 to cmp | leakage |
 
-The idle currents are the branch currents printed by the iq bench at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 8.33 uA, against the limit of 30 uA.
+The idle currents are the branch currents printed by the branches bench (`make branches`, the quiescent bench with probes on the core's devices, schematic only) at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 8.45 uA, against the limit of 30 uA. In calibration MF2's push replica is cut by a foot switch, because n1 sits at a rail there (doc/notes/mf2_calibration_replica.md).
 
 ea1 has no separate tb port, because with a plain mirror the n1-side load node is n1 itself, and the DAC's tb port is joined to n1 in core. mf2 takes ta for the lower plate of its coupling capacitor during calibration and needs no pb.
 
@@ -48,12 +61,26 @@ The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n
 
 ## Calibration
 
-At enable the logic is in its off state, cal high and code 10000. The pass gate is pulled to vin, both amplifier inputs sit at vref, C1 is open and MF2 is held off, so ea2 runs as a comparator into the nand2 of ctrl. trim_sar searches MSB first, eight clocks a bit with eq for the first, keeps a trial bit when cmp is low, then closes the loop and raises ready eight clocks later. With the 1 MHz clock the loop closes about 41 us after enable and vout is within 1 % of its final value about 43 us after enable at every corner.
+At enable the logic is in its off state, cal high and code 10000. The pass gate is pulled to vin, both amplifier inputs sit at vref, C1 is open and MF2 is held off, so ea2 runs as a comparator into the nand2 of ctrl. trim_sar searches MSB first, eight clocks a bit with eq for the first, keeps a trial bit when cmp is low, then closes the loop and raises ready eight clocks later. With the 1 MHz clock the loop closes about 41 us after enable, and vout is within 1 % of its final value 43.8 to 44.3 us after enable at the three corners (the startup row of `signoff run signoff/ldo.toml`).
 
-One output LSB is about 2.7 mV at typical (two units of 12.1 nA over gm1 of 18.2 uS, doubled by the divider). The range is +-17.3 mV at the input at slow_cold (doc/notes/trimdac.md). The search rounds because of the half unit, and the errors after trim in the results table include the residual, the comparator's trip offset and the shift from calibration to regulation. The divider's mismatch is not trimmed.
+One output LSB is about 2.7 mV at typical (two units of 12.1 nA over gm1 of 18.2 uS, doubled by the divider). The range is +-16.9 mV at the input at slow_cold, from 332.6 nA of the trimdac block bench at 1.65 V over gm1 of 19.7 uS (doc/crossings.md, doc/notes/trimdac.md). The search rounds because of the half unit, and the errors after trim in the results table include the residual, the comparator's trip offset and the shift from calibration to regulation. The divider's mismatch is not trimmed.
 
-A code found at -40 C is worth more at the input at 85 C, because the DAC's step is a current and gm1 falls with temperature. The pair runs in moderate inversion, so gm1 falls by 15 % from -40 to 85 C at typical (operating bench at 20.2 and 17.3 uS), not by the 35 % of weak inversion. The drift bench (peakstep/drift.py) calibrates at one end of the range, holds the code at the other, and reports the larger error of the two directions. It is a row of the project's own configuration, trim_drift, on the ten typical seeds.
+A code found at -40 C is worth more at the input at 85 C, because the DAC's step is a current and gm1 falls with temperature. The pair runs in moderate inversion, so gm1 falls by 15 % from -40 to 85 C at typical (operating bench at 20.2 and 17.3 uS), not by the 35 % of weak inversion. The drift bench (peakstep/drift.py) calibrates at one end of the range, holds the code at the other, and reports the larger error of the two directions. It is a row of the project's own configuration on the ten typical seeds (trim_drift) and on three seeds at slow_cold and fast_hot (trim_drift_corners), where each run takes the corner's process and supply and only the temperature changes. The signed run gives 4.73 mV at worst at typical and 4.17 mV at the other corners.
+
+The comparator bench (benches/blocks/comparator.sp) finds a systematic trip offset of -0.25 to -0.52 mV at the input over the crossings, from ea2's replica, whose drain sits near 1 V while ea1's load units sit at 0.4 to 0.6 V. It enters the error after trim with the shift from calibration to regulation, within the 1 mV budgeted for both.
+
+## Crossings
+
+Each block's shortest bench is run at the crossings of the ranges by `make crossings`, which writes doc/crossings.md: slow_cold, ff at 1.65 V and 85 C, ss devices with low res and cap, and ff devices at 1.95 V and 85 C with high res and cap. Every block meets its design bounds there except MF2's step current, which stays in signoff/pending (doc/notes/mf2_step_current.md). The loop keeps at least 74 degrees at 100 uA and 10 mA at every crossing. Three findings of these runs are not misses:
+
+- The nb copies of 1 um width carry 0.198 uA at ss and -40 C, 21 % under their nominal 0.25 uA, a narrow-width effect shared by every nb copy. The DAC unit was tuned on the measured reference.
+- The transmission gate has a dead zone from about 0.75 to 1.1 V at ss and -40 C, with up to 0.9 Mohm. Of the core's switches only Xsg2, from g2 to pg, passes such levels there, at loads under 100 uA, and it is in series with ea2's current-source output, so the loop runs already include it.
+- An open switch with the whole supply across it leaks up to 49 nA at ff and 85 C. Only Xsg2 in calibration sees that, with pg held by the 4 kohm pull-up. The input switch, with 0.6 V across it in calibration, leaks 18 pA.
+
+## Mismatch
+
+`make loop-mc` runs the loop bench at 70 and 100 uA with 100 pF, and the branches bench, on 16 fixed seeds at typical, slow_cold and fast_hot, and writes doc/mismatch.md. The worst margin is 68.9 degrees (slow_cold, 70 uA), the quiescent current stays between 7.4 and 9.8 uA, and MF2's idle current reaches 2.2 uA at fast_hot against 1.8 uA nominal there. No seed falls under a row.
 
 ## Run time
 
-One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and ten drift points of four ngspice runs each. The whole `signoff run signoff/ldo.toml` took 56 s of wall time and 5.8 minutes of CPU on 8 cores.
+One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and reruns the phase margin row at every corner for the planted fault. In `signoff run signoff/ldo.toml` on 8 cores the rows took 78 s and the fault 4.5 s (report.json of that run).

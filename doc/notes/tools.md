@@ -11,3 +11,8 @@
 | sky130 models | binned by width, so a mirror across bins has another threshold | every mirror uses units of one bin |
 | sky130_fd_sc_hd | the cells' netlists carry no junction areas | listed in signoff/pending, the kit files are not edited |
 | ngspice | a `>` inside a `let` expression is taken as output redirection | decks use `gt` |
+| signoff sim | exits 1 when a row is missed, which a sweep below a row's point always does | the make targets of sweeps ignore its status, and their scripts fail unless every point of the sweep has a value |
+| signoff sim | rows included from the locked limits run with the benches of any configuration that names them | benches/schematic.toml includes the limits for their corners, and its scripts read only its own rows |
+| ngspice | eq is a comparison operator in control expressions, so v(eq) is a syntax error | the block benches name that net eq_i |
+| ngspice | trapezoidal integration rings for hundreds of ns after a kit-cell edge, which shows as microamperes of false supply current | the ctrl bench runs with gear and reltol 1e-5 |
+| ngspice | a later .param line replaces an earlier one of the same name | shared includes set no supply, and each deck or the corner's header sets it once |

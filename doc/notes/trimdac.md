@@ -13,3 +13,5 @@ The DAC sinks binary groups of unit currents from ta or from n1 (port tb). Each 
 | half unit (nA) | 12.10 | 11.02 | 13.12 |
 
 The figures are from benches/blocks/trimdac.sp with ta and tb held at 0.45 V and the supply at 1.8 V, run by hand in ngspice at each process section and temperature, nominal devices. The supply column of that run includes the bias cell. Mismatch seeds were not run on this bench. The unit steps with mismatch are seen only through the trim codes of the start-up rows.
+
+The bench now takes the corner's supply from the sign-off tool. At slow_cold and 1.65 V `make crossings` gives 332.6 nA for all 31 units, and every bit within 0.04 % of its power of two times bit 0 (doc/crossings.md).
