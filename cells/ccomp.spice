@@ -4,8 +4,8 @@
 .subckt ccomp vout n1c pg
 
 * c1, 3.93 pF
-* Twice the butterworth value at 100 uA, 100 pF, slow_cold, so gbw keeps under half the output
-* pole down to 30 uA at fast_hot, where gm3 is lowest and the mim is at its low corner.
+* Twice the butterworth value at 100 uA, 100 pF, slow_cold, and near its value at fast_hot and 60 uA,
+* where gm3 is lowest and the mim is at its low corner. The loop keeps 45 degrees down to 25 uA.
 XC1a n1c vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XC1b n1c vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XC1c n1c vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
