@@ -64,11 +64,11 @@ def document(config_path, corners, table, revision):
 def main(argv=None):
     args = report_parser(__doc__).parse_args(argv)
     config = tomllib.loads(args.config.read_text())
-    for name in config.get("include", []) if isinstance(config.get("include"), list) else [config.get("include")]:
-        if name:
-            config.setdefault("corner", [])
-            config["corner"] = tomllib.loads((ROOT / name).read_text()).get("corner", []) + config["corner"]
-    corners = [corner for name in args.corners for corner in config.get("corner", []) if corner["name"] == name]
+    included = config.get("include", [])
+    available = [corner for name in ([included] if isinstance(included, str) else included)
+                 for corner in tomllib.loads((ROOT / name).read_text()).get("corner", [])]
+    available += config.get("corner", [])
+    corners = [corner for name in args.corners for corner in available if corner["name"] == name]
     if len(corners) != len(args.corners):
         raise MeasureError(f"{args.config} lacks one of the corners {args.corners}")
     rows = read_rows(config)

@@ -11,9 +11,8 @@ import subprocess
 from pathlib import Path
 
 from peakstep import startup
-from peakstep.measure import MeasureError, command
+from peakstep.measure import ROOT, MeasureError, command
 
-ROOT = Path(__file__).resolve().parents[1]
 ENDS = (-40, 85)
 CALIBRATE_STOP = "80u"
 HOLD_STOP = "30u"

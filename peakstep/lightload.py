@@ -43,9 +43,8 @@ def main(argv=None):
     for name in ("corners", "cloads", "loads"):
         parser.add_argument(f"--{name}", required=True, type=lambda text: text.split(","))
     args = parser.parse_args(argv)
-    path = args.values
-    margins = read_margins(path, args.corners, args.cloads, args.loads)
-    print(f"lowest load that keeps {FLOOR:g} deg, schematic, from {path}")
+    margins = read_margins(args.values, args.corners, args.cloads, args.loads)
+    print(f"lowest load that keeps {FLOOR:g} deg, schematic, from {args.values}")
     for (corner, cload), points in sorted(margins.items()):
         lowest = lowest_stable(points)
         below = [load for load in sorted(points) if lowest is None or load < lowest]

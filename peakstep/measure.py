@@ -101,12 +101,13 @@ def report_parser(description):
     return parser
 
 
-def script(main):
+def script(main, *arguments):
     """Run a script's main and turn a failure into an Error line and exit status 1."""
     try:
-        main()
+        main(*arguments)
     except (MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"Error: {error}")
+        print(f"Error: {error}")
+        sys.exit(1)
 
 
 def window_average(samples, start, stop):
@@ -119,9 +120,5 @@ def window_average(samples, start, stop):
 
 
 def command(main):
-    """Run main on the run folder (first argument, else SIGNOFF_DIR) and turn a failure into an Error line."""
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except (MeasureError, OSError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    """Run main on the run folder (first argument, else SIGNOFF_DIR)."""
+    script(main, sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
