@@ -8,7 +8,7 @@ The compensation follows the third-order Butterworth placement of nested Miller 
     C2  = gm2e gm3 / (2 GBW (gm3 - gm2e))
     C1  = beta gm1 / GBW,  beta = 0.5
 
-The transconductances come from the operating bench (benches/operating.sp, an operating-point print at the end of a 20 us transient, code forced to 10000), run on the schematic by `make operating`. gm1 is one side of the input pair, gm2 the class-A stage, and gmf2 counts both MF2 paths through their 1:2 output mirrors, with the pull path at full gm although its coupling capacitor passes about 0.95 of n1 to the gate. The simulated crossover and phase margin are from the loop bench (Tian's method at fb) at 100 uA and 100 pF, `signoff sim signoff/ldo.toml loop --at iload=100u --at cload=100p`.
+The transconductances come from the operating bench (benches/operating.sp, an operating-point print at the end of a 20 us transient, code forced to 10000), run on the schematic by `make operating`. gm1 is one side of the input pair, gm2 the class-A stage, and gmf2 counts both MF2 paths through their 1:2 output mirrors, with the pull path at full gm although its coupling capacitor passes about 0.95 of n1 to the gate. The simulated crossover and phase margin are from the loop bench (Tian's method at fb) at 100 uA and 100 pF, `signoff sim signoff/ldo.toml loop --at iload=100u --at cload=100p`, also on the schematic.
 
 | quantity | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -24,7 +24,7 @@ The transconductances come from the operating bench (benches/operating.sp, an op
 
 The placement at slow_cold gives C1 = 1.97 pF and C2 = 2.26 pF. C2 is drawn at 2.11 pF and with the pass device's Cgd of about 75 fF gives 2.19 pF. C1 is drawn at 3.93 pF, twice the placement's value. At fast_hot the pass device's gm3 is lowest for a given current and the MIM is at its low corner, so with the slow_cold value the output pole fell under the crossover below 100 uA (doc/notes/light_load_margin.md). The same equations at fast_hot and 60 uA give C1 = 4.2 pF. Both capacitors are arrays of four MIM units, because the kit's generator stops at 30 um a side, and both exceed the capacitance of their nodes: pg carries 1.0 to 1.5 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
 
-The lower crossover costs supply rejection at 100 kHz, which follows the loop gain there. The psrr bench at slow_cold and 100 pF gives 27.1 dB with C1 at 1.97 pF, 23.5 dB at 2.95 pF and 20.9 dB at 3.93 pF (scratch runs of the signed deck with C1 scaled), so the stretch row of 26 dB is missed.
+The lower crossover costs supply rejection at 100 kHz, which follows the loop gain there. The psrr bench at slow_cold and 100 pF gives 27.1 dB with C1 at 1.97 pF, 23.5 dB at 2.95 pF and 20.9 dB at 3.93 pF (scratch runs of the signed deck on the schematic with C1 scaled), so the stretch row of 26 dB is missed.
 
 ## Load range
 
@@ -36,7 +36,7 @@ Below the minimum load of 100 uA the output pole gm3/CL keeps falling with the p
 | slow_cold | 5 uA | 20 uA |
 | fast_hot | 5 uA | 25 uA |
 
-The grid is 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA. Below those loads the margin falls to negative values within a few microamperes, so the regulator has a minimum load of 25 uA with 100 pF, against no minimum load as an aim. A keeper at vout that gives way by 100 uA would remove it and is not built. The project's own row phase_margin_light holds 45 degrees at 70 uA at every corner with 20 and 100 pF, and the signed run gives 74.1 degrees at worst there.
+The grid is 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA. Below those loads the margin falls to negative values within a few microamperes, so the regulator has a minimum load of 25 uA with 100 pF, against no minimum load as an aim. A keeper at vout that gives way by 100 uA would remove it and is not built. The project's own row phase_margin_light holds 45 degrees at 70 uA at every corner with 20 and 100 pF, and `signoff run signoff/ldo.toml` gives 74.1 degrees at worst there, on the schematic.
 
 ## Blocks
 
@@ -65,9 +65,9 @@ At enable the logic is in its off state, cal high and code 10000. The pass gate 
 
 One output LSB is about 2.7 mV at typical (two units of 12.1 nA over gm1 of 18.2 uS, doubled by the divider). The range is +-16.9 mV at the input at slow_cold, from 332.6 nA of the trimdac block bench at 1.65 V over gm1 of 19.7 uS (doc/crossings.md, doc/notes/trimdac.md). The search rounds because of the half unit, and the errors after trim in the results table include the residual, the comparator's trip offset and the shift from calibration to regulation. The divider's mismatch is not trimmed.
 
-A code found at -40 C is worth more at the input at 85 C, because the DAC's step is a current and gm1 falls with temperature. The pair runs in moderate inversion, so gm1 falls by 15 % from -40 to 85 C at typical (operating bench at 20.2 and 17.3 uS), not by the 35 % of weak inversion. The drift bench (peakstep/drift.py) calibrates at one end of the range, holds the code at the other, and reports the larger error of the two directions. It is a row of the project's own configuration on the ten typical seeds (trim_drift) and on three seeds at slow_cold and fast_hot (trim_drift_corners), where each run takes the corner's process and supply and only the temperature changes. The signed run gives 4.73 mV at worst at typical and 4.17 mV at the other corners.
+A code found at -40 C is worth more at the input at 85 C, because the DAC's step is a current and gm1 falls with temperature. The pair runs in moderate inversion, so gm1 falls by 15 % from -40 to 85 C at typical (operating bench at 20.2 and 17.3 uS), not by the 35 % of weak inversion. The drift bench (peakstep/drift.py) calibrates at one end of the range, holds the code at the other, and reports the larger error of the two directions. It is a row of the project's own configuration on the ten typical seeds (trim_drift) and on three seeds at slow_cold and fast_hot (trim_drift_corners), where each run takes the corner's process and supply and only the temperature changes. `signoff run signoff/ldo.toml` gives 4.73 mV at worst at typical and 4.17 mV at the other corners, on the schematic.
 
-The comparator bench (benches/blocks/comparator.sp) finds a systematic trip offset of -0.25 to -0.52 mV at the input over the crossings, from ea2's replica, whose drain sits near 1 V while ea1's load units sit at 0.4 to 0.6 V. It enters the error after trim with the shift from calibration to regulation, within the 1 mV budgeted for both.
+The comparator bench (benches/blocks/comparator.sp, in `make crossings`, schematic) finds a systematic trip offset of -0.25 to -0.52 mV at the input over the crossings, from ea2's replica, whose drain sits near 1 V while ea1's load units sit at 0.4 to 0.6 V. It enters the error after trim with the shift from calibration to regulation, within the 1 mV budgeted for both.
 
 ## Crossings
 
@@ -79,7 +79,7 @@ Each block's shortest bench is run at the crossings of the ranges by `make cross
 
 ## Mismatch
 
-`make loop-mc` runs the loop bench at 70 and 100 uA with 100 pF, and the branches bench, on 16 fixed seeds at typical, slow_cold and fast_hot, and writes doc/mismatch.md. The worst margin is 68.9 degrees (slow_cold, 70 uA), the quiescent current stays between 7.4 and 9.8 uA, and MF2's idle current reaches 2.2 uA at fast_hot against 1.8 uA nominal there. No seed falls under a row.
+`make loop-mc` runs the loop bench at 70 and 100 uA with 100 pF, and the branches bench, on 16 fixed seeds at typical, slow_cold and fast_hot, and writes doc/mismatch.md. On the schematic the worst margin is 68.9 degrees (slow_cold, 70 uA), the quiescent current stays between 7.4 and 9.8 uA, and MF2's idle current reaches 2.2 uA at fast_hot against 1.8 uA nominal there. No seed falls under a row.
 
 ## Run time
 

@@ -8,9 +8,9 @@ C1 was doubled to 3.93 pF as four MIM units of 22 um, which moves the crossover 
 
 A sweep of C1 and C2 at fast_hot and 100 pF (scratch runs of the loop bench, not kept) showed that the margin at light load follows C1, while a larger C2 lowers it: with C1 doubled, C2 at 1, 1.5 and 2 times its value gave 68.5, 55.6 and 45.2 degrees at 30 uA. C2 stays at 2.11 pF.
 
-After the change the loop bench gives at least 74 degrees from 70 uA to 10 mA at every corner and load capacitance, and the light edge settles in 1.5 us instead of 2.8 us at fast_hot and 100 pF. The margin at 70 uA is now a row of the sign-off configuration (phase_margin_light).
+After the change `signoff run signoff/ldo.toml` gives at least 74 degrees on the schematic from 70 uA to 10 mA at every corner and load capacitance, and the light edge settles in 1.5 us instead of 2.8 us at fast_hot and 100 pF. The margin at 70 uA is now a row of the sign-off configuration (phase_margin_light).
 
-The lower crossover costs supply rejection at 100 kHz, which follows the loop gain there. The stretch row psrr fell from 27.2 dB to 20.9 dB at slow_cold and 100 pF, and it stands in signoff/pending. The binding rows and the project's margin row come first.
+The lower crossover costs supply rejection at 100 kHz, which follows the loop gain there. In the same run the stretch row psrr fell from 27.2 dB to 20.9 dB at slow_cold and 100 pF, and it stands in signoff/pending. The binding rows and the project's margin row come first.
 
 ## What is left
 
