@@ -1,4 +1,6 @@
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+comma := ,
+space := $(subst ,, )
 LOGIC := $(ROOT)/build/logic
 LOGIC_SOURCES := $(ROOT)/rtl/trim_sar_cosim.sv $(ROOT)/rtl/trim_sar.sv
 STARTUP_RUN := $(ROOT)/build/signoff/ldo.sim.startup/spec/startup/typical
@@ -8,7 +10,7 @@ CROSSINGS := slow_cold,fast_hot_low_supply,slow_devices_fast_passives,fast_devic
 BLOCK_BENCHES := bias comparator mf2 trimdac pass divider tgate ctrl
 LIGHT_LOADS := 0,1u,2u,5u,10u,15u,20u,25u,30u,40u,50u,70u,100u
 
-.PHONY: all logic startup test signoff branches operating light-load crossings loop-mc clean
+.PHONY: all logic layout layout-png shift startup test signoff branches operating light-load crossings loop-mc clean
 
 all: logic
 
@@ -24,6 +26,37 @@ $(LOGIC)/trim_sar_cosim.so: $(LOGIC_SOURCES)
 		< /dev/null > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(LOGIC)/.so || (cat $(LOGIC)/vlnggen.log; exit 1)
 	mv $(LOGIC)/.so $@
+
+# the core drawn from layout/core.tcl with the kit's device generators; the script prints the core's size
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+LAYOUT := $(ROOT)/build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)/core.gds
+
+$(LAYOUT)/core.gds: $(ROOT)/layout/core.tcl
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 \
+		|| (cat $(LAYOUT)/magic.log; exit 1)
+	@grep '^core: ' $(LAYOUT)/magic.log || (cat $(LAYOUT)/magic.log; echo "layout/core.tcl stopped before writing the core"; exit 1)
+	test -f $@
+
+# the layout's picture for the README and the datasheet (committed)
+layout-png: layout
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with KLayout} $(ROOT)/layout/png.py $(LAYOUT)/core.gds $(ROOT)/doc/core_layout.png
+
+# every row's worst figure on the schematic and on the extracted core, outside sign-off
+# signoff sim exits 1 when a row (the psrr stretch row among them) is missed, so the script checks that
+# every row of these benches has its values in both runs.
+SHIFT_BENCHES := startup loop step line psrr noise iq drift
+SHIFT := signoff sim signoff/ldo.toml $(SHIFT_BENCHES)
+shift: logic layout
+	-cd $(ROOT) && $(SHIFT) --schematic --out build/shift_schematic > build/shift_schematic.log 2>&1
+	-cd $(ROOT) && $(SHIFT) --out build/shift_extracted > build/shift_extracted.log 2>&1
+	cd $(ROOT) && python3 -m peakstep.shift signoff/ldo.toml build/shift_schematic build/shift_extracted \
+		doc/extraction_shift.md --command "$(SHIFT)" --benches $(subst $(space),$(comma),$(SHIFT_BENCHES))
 
 # whole circuit at typical, with its logic, and its start-up plot
 startup: logic
@@ -66,7 +99,7 @@ loop-mc: logic
 test: logic
 	cd $(ROOT) && python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	cd $(ROOT) && for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \

@@ -1,4 +1,4 @@
-* drawn core, error amplifier with its compensation, mf2, trim dac and switches
+* drawn core (layout/core.tcl), error amplifier with its compensation, mf2, trim dac and switches
 .include ea1.spice
 .include ea2.spice
 .include mf2.spice
@@ -22,12 +22,5 @@ Xsc1 n1c n1 cal_b cal vin vss tgate
 Xsg2 g2 pg cal_b cal vin vss tgate
 Xcc vout n1c pg ccomp
 
-* estimated wire loads
-Cwn1 n1 vss 5f
-Cwinp inp vss 5f
-Cwta ta vss 3f
-Cwg2 g2 vss 5f
-Cwpg pg vss 10f
-Cwn1c n1c vss 5f
 
 .ends core
