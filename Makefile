@@ -77,7 +77,7 @@ light-load:
 	mkdir -p $(ROOT)/build
 	-cd $(ROOT) && signoff sim signoff/ldo.toml loop --corner $(CORNERS) --at iload=$(LIGHT_LOADS) \
 		--at cload=20p,100p --out build/light_load > build/light_load.log 2>&1
-	cd $(ROOT) && python3 -m peakstep.lightload build/light_load/spec/values.csv \
+	cd $(ROOT) && python3 -m peakstep.lightload build/light_load/spec/values.csv --run build/light_load \
 		--corners $(CORNERS) --cloads 20p,100p --loads $(LIGHT_LOADS)
 
 # each block's shortest bench at the crossings of the ranges, outside sign-off

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from peakstep.butterworth import number
 from peakstep.measure import MeasureError, read_values, script
+from peakstep.shift import core_kind
 
 ROW = "phase_margin_light"
 FLOOR = 45.0
@@ -42,9 +43,11 @@ def main(argv=None):
     parser.add_argument("values", type=Path)
     for name in ("corners", "cloads", "loads"):
         parser.add_argument(f"--{name}", required=True, type=lambda text: text.split(","))
+    parser.add_argument("--run", type=Path, help="the sweep's run folder, whose decks tell which core it simulated")
     args = parser.parse_args(argv)
     margins = read_margins(args.values, args.corners, args.cloads, args.loads)
-    print(f"lowest load that keeps {FLOOR:g} deg, schematic, from {args.values}")
+    kind = f"{core_kind(args.run)} core, " if args.run else ""
+    print(f"lowest load that keeps {FLOOR:g} deg, {kind}from {args.values}")
     for (corner, cload), points in sorted(margins.items()):
         lowest = lowest_stable(points)
         below = [load for load in sorted(points) if lowest is None or load < lowest]

@@ -40,6 +40,58 @@ def core_kind(run):
     return kinds.pop()
 
 
+WIRED = ("n1", "ta", "pg", "n1c", "g2")
+
+
+def wiring(run):
+    """{net: [(other net, farads), ...]} of the extracted core's wiring capacitors, from one deck of the run."""
+    deck = next(iter(sorted(Path(run, "spec").glob("*/*/cells.spice"))), None)
+    if deck is None:
+        raise MeasureError(f"{run}: no deck")
+    lines = deck.read_text().splitlines()
+    try:
+        start = lines.index(EXTRACTED)
+    except ValueError:
+        raise MeasureError(f"{deck}: no extracted core") from None
+    couplings = {}
+    for number, line in enumerate(lines[start:], start + 1):
+        if line.startswith(".ends"):
+            break
+        if not line.startswith("Cw"):
+            continue
+        try:
+            _, one, two, value = line.split()
+            farads = float(value)
+        except ValueError:
+            raise MeasureError(f"{deck}:{number}: not a wiring capacitor: {line}") from None
+        couplings.setdefault(one, []).append((two, farads))
+        couplings.setdefault(two, []).append((one, farads))
+    if not couplings:
+        raise MeasureError(f"{deck}: the extracted core has no wiring capacitors")
+    return couplings
+
+
+def wiring_lines(couplings):
+    lines = [
+        "",
+        "## Wiring capacitance of the loop's nodes",
+        "",
+        "From the extracted core in the second run's decks: each node's wiring capacitance to every other net, "
+        "and its three largest parts.",
+        "",
+        "| node | total | largest parts |",
+        "|---|---|---|",
+    ]
+    for net in WIRED:
+        if net not in couplings:
+            raise MeasureError(f"the extracted core has no wiring on {net}")
+        parts = sorted(couplings[net], key=lambda part: -part[1])
+        total = sum(farads for _, farads in parts)
+        largest = ", ".join(f"{other} {farads * 1e15:.1f} fF" for other, farads in parts[:3])
+        lines.append(f"| {net} | {total * 1e15:.1f} fF | {largest} |")
+    return lines
+
+
 def worst(row, values):
     """(value, place) of the row's worst figure: the highest against a maximum, else the lowest."""
     found = [entry for entry in values if entry.row == row["name"]]
@@ -77,7 +129,7 @@ def document(rows, schematic, extracted, revision, command, benches):
         lines.append(f"| {row['name']}{' (stretch)' if row.get('stretch') else ''} | {bound_text(row)} "
                      f"| {one[0]:.4g} {unit} | {one[1]} | {two[0]:.4g} {unit}{mark} | {two[1]} "
                      f"| {two[0] - one[0]:+.3g} {unit} |")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def main(config, schematic_run, extracted_run, output, command, benches):
@@ -89,7 +141,8 @@ def main(config, schematic_run, extracted_run, output, command, benches):
     schematic = read_values(Path(schematic_run, "spec", "values.csv"))
     extracted = read_values(Path(extracted_run, "spec", "values.csv"))
     revision = circuit_revision(("cells", "benches", "layout"))
-    Path(output).write_text(document(rows, schematic, extracted, revision, command, benches))
+    lines = document(rows, schematic, extracted, revision, command, benches) + wiring_lines(wiring(extracted_run))
+    Path(output).write_text("\n".join(lines) + "\n")
     print(f"wrote {output}")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from peakstep import butterworth, drift, lightload, loopgain, startup, step
+from peakstep import butterworth, drift, lightload, loopgain, shift, startup, step
 from peakstep.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -396,3 +396,55 @@ def test_mismatch_missing_and_garbled_input(tmp_path):
     assert run_mismatch(tmp_path, lines, count=4).returncode == 1
     assert run_mismatch(tmp_path, [line.replace(",8", ",eight") for line in lines]).returncode == 1
     assert run_mismatch(tmp_path, [line for line in lines if not line.startswith("mf2")]).returncode == 1
+
+
+# schematic against extracted core
+
+def write_deck(run, bench, corner, core):
+    folder = run / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    head = {"extracted": "* core, extracted by Magic\n", "schematic": "* core\n"}[core]
+    body = ".subckt core vin vss\nCw0 n1 vss 2e-14\nCw1 n1 ta 1e-14\nCw2 ta pg 3e-15\nCw3 pg vout 9e-14\n"
+    body += "Cw4 n1c vout 1.7e-13\nCw5 g2 pg 1e-14\n.ends core\n"
+    (folder / "cells.spice").write_text("* The cells of bench loop\n" + head + body)
+
+
+def test_core_kind_from_the_decks(tmp_path):
+    with pytest.raises(MeasureError):
+        shift.core_kind(tmp_path)
+    write_deck(tmp_path, "loop", "typical", "extracted")
+    assert shift.core_kind(tmp_path) == "extracted"
+    write_deck(tmp_path, "loop", "fast_hot", "schematic")
+    with pytest.raises(MeasureError):
+        shift.core_kind(tmp_path)
+
+
+def test_worst_of_a_row_by_its_bound(tmp_path):
+    lines = [("margin", "typical cload=20p", 70), ("margin", "slow_cold cload=100p", 60), ("margin", "fast_hot", 65)]
+    for order in (lines, lines[::-1]):
+        write_values(tmp_path / "values.csv", order)
+        values = shift.read_values(tmp_path / "values.csv")
+        assert shift.worst({"name": "margin", "min": 45}, values) == (60, "slow_cold cload=100p")
+        assert shift.worst({"name": "margin", "max": 99}, values) == (70, "typical cload=20p")
+    assert shift.worst({"name": "other", "min": 1}, values) is None
+
+
+def test_shift_table_and_its_failures(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "margin"\nfigure = "loop.pm"\nmin = 45\nunit = "deg"\n')
+    one, two = tmp_path / "one", tmp_path / "two"
+    write_deck(one, "loop", "typical", "schematic")
+    write_deck(two, "loop", "typical", "extracted")
+    for run, margin in ((one, 74.0), (two, 70.0)):
+        write_values(run / "spec" / "values.csv", [("margin", "typical", margin)])
+    output = tmp_path / "shift.md"
+    shift.main(config, one, two, output, "signoff sim", ["loop"])
+    text = output.read_text()
+    assert "| margin | at least 45 deg | 74 deg | typical | 70 deg | typical | -4 deg |" in text
+    assert "| n1 | 30.0 fF |" in text
+    # runs the wrong way round, and a row with no value in one run
+    with pytest.raises(MeasureError):
+        shift.main(config, two, one, output, "signoff sim", ["loop"])
+    write_values(two / "spec" / "values.csv", [("other", "typical", 1.0)])
+    with pytest.raises(MeasureError):
+        shift.main(config, one, two, output, "signoff sim", ["loop"])
