@@ -133,9 +133,15 @@ now. A row whose cover is not built says so.
      - The signed benches reach the core through its ports and the nets above it. The branch
        currents and the operating gm moved to benches/schematic.toml (make branches, make
        operating). core is listed as a leaf, so the drift script takes it from the sign-off netlist.
-     - the run of every row of signoff/ldo.toml on this configuration.
+     - `signoff run signoff/ldo.toml` with the core drawn and listed with its layout key: every
+       row runs on the extracted core, whose decks start the core with Magic's header and name
+       nets that only the extraction makes (doc/notes/core_layout.md); `make shift` checks each
+       run's decks for the core's source (doc/extraction_shift.md).
    * - P3
      - Some planted faults cannot be caught, such as a broken centroid or C_ff on the wrong node.
      - moderate
-     - The first circuit fault swaps the phases of C1's switch, which leaves C1 open in regulation.
-     - the fault check of signoff run, which the phase_margin row fails at every corner.
+     - The circuit fault swaps the phases of C1's switch, which leaves C1 open in regulation; it
+       is planted in the drawn core and its schematic alike, so that the extraction carries it.
+       The layout fault ties the drain of a DAC dummy to bit 4's line, which lvs sees.
+     - the faults check of `signoff run signoff/ldo.toml` (c1_switch_phase, caught by
+       phase_margin) and of `signoff run signoff/core.toml` (dac_dummy_drain, caught by lvs).

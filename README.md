@@ -19,30 +19,35 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ldo.toml` on this tree, on the schematic (no layout is drawn yet, so nothing is extracted). Worst means the worst over the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.65 V, -40 C, high res and cap) and fast_hot (ff, 1.95 V, 85 C, low res and cap), over the load points and mismatch seeds that each row names.
+Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with the core (error amplifier, compensation capacitors, MF2, trim DAC and switches) extracted from its layout and the other blocks on their schematics; the DAC's range comes from `signoff run signoff/core.toml` on the extracted core alone. Worst means the worst over the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.65 V, -40 C, high res and cap) and fast_hot (ff, 1.95 V, 85 C, low res and cap), over the load points and mismatch seeds that each row names. doc/extraction_shift.md sets each row's schematic figure beside its extracted one (`make shift`).
 
-| figure | limit | worst | where |
-|---|---|---|---|
-| error after trim, nominal devices | 10 mV | 2.53 mV | fast_hot |
-| error after trim, ten seeds at typical | 10 mV | 4.01 mV | typical sample 1 |
-| error after trim, three seeds at each other corner | 10 mV | 4.42 mV | fast_hot sample 1 |
-| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 4.73 mV | typical sample 4 |
-| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 4.17 mV | fast_hot sample 1 |
-| enable to trimmed output within 1 % | 100 us | 44.3 us | slow_cold |
-| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 74.7 deg | slow_cold, 100 uA, 100 pF |
-| phase margin at 70 uA, 20 and 100 pF | 45 deg | 74.1 deg | slow_cold, 100 pF |
-| undershoot, both edges | 300 mV | 234 mV | fast_hot, 100 pF |
-| overshoot, both edges | 300 mV | 174 mV | fast_hot, 20 pF |
-| recovery after the heavy edge | 5 us | 1.38 us | slow_cold, 20 pF |
-| recovery after the light edge | 5 us | 1.54 us | typical, 100 pF |
-| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C |
-| quiescent current at 100 uA, clock stopped | 30 uA | 8.45 uA | typical |
-| supply rejection at 100 kHz, 10 mA (stretch, missed) | 26 dB | 20.9 dB | slow_cold, 100 pF |
-| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 151 uVrms | fast_hot |
+| figure | limit | worst | where | netlist |
+|---|---|---|---|---|
+| error after trim, nominal devices | 10 mV | 2.48 mV | fast_hot | extracted core |
+| error after trim, ten seeds at typical | 10 mV | 4.18 mV | typical sample 8 | extracted core |
+| error after trim, three seeds at each other corner | 10 mV | 2.37 mV | slow_cold sample 3 | extracted core |
+| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.01 mV | typical sample 8 | extracted core |
+| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 4.38 mV | fast_hot sample 3 | extracted core |
+| enable to trimmed output within 1 % | 100 us | 44.4 us | slow_cold | extracted core |
+| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 70.7 deg | slow_cold, 100 uA, 100 pF | extracted core |
+| phase margin at 70 uA, 20 and 100 pF | 45 deg | 70.0 deg | fast_hot, 100 pF | extracted core |
+| undershoot, both edges | 300 mV | 271 mV | fast_hot, 100 pF | extracted core |
+| overshoot, both edges | 300 mV | 193 mV | fast_hot, 20 pF | extracted core |
+| recovery after the heavy edge | 5 us | 1.50 us | slow_cold, 20 pF | extracted core |
+| recovery after the light edge | 5 us | 2.39 us | fast_hot, 100 pF | extracted core |
+| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C | extracted core |
+| quiescent current at 100 uA, clock stopped | 30 uA | 8.47 uA | typical | extracted core |
+| trim DAC's range at the input, either side | 15 mV | 17.0 mV | slow_cold | extracted core alone |
+| supply rejection at 100 kHz, 10 mA (stretch, missed) | 26 dB | 21.2 dB | slow_cold, 100 pF | extracted core |
+| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 160 uVrms | fast_hot | extracted core |
 
-The phase margin at 70 uA is a row of the project's own, below the specified minimum load. The loop keeps 45 degrees down to 25 uA with 100 pF and 5 uA with 20 pF at every corner (`make light-load`, schematic), so the regulator still has a minimum load there. C1 was doubled to reach that, which lowered the supply rejection at 100 kHz under its stretch row (doc/design.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md.
+The phase margin at 70 uA is a row of the project's own, below the specified minimum load. The loop keeps 45 degrees down to 30 uA with 100 pF and 5 uA with 20 pF at every corner (`make light-load`, extracted core), so the regulator still has a minimum load there. C1 was doubled to reach that, which lowered the supply rejection at 100 kHz under its stretch row (doc/design.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
-The rows on the Python model, the logic bench, the OpenROAD flow and the core layout are not built yet. They stand in signoff/pending with every other open item, and CI prints that list.
+The rows on the Python model, the logic bench and the OpenROAD flow are not built yet. They stand in signoff/pending with every other open item, and CI prints that list.
+
+The core as drawn by layout/core.tcl, 168.4 by 122.8 um (`make layout`; the picture by `make layout-png`, layout/png.py):
+
+![the core's layout](doc/core_layout.png)
 
 ![start-up at typical](doc/startup.png)
 
@@ -72,24 +77,28 @@ On a fresh machine of the project's kind:
 
 | command | what it does |
 |---|---|
+| `make layout` | draws the core in Magic from layout/core.tcl into build/layout/core.gds and prints its size |
+| `make layout-png` | draws doc/core_layout.png from that GDS with KLayout's Python ($PYTHON_EXE) |
+| `make shift` | runs the sign-off benches on the schematic and on the extracted core and writes doc/extraction_shift.md |
 | `make startup` | builds the logic, runs the whole regulator at typical with its logic in ngspice, prints ready time, code and error, and draws build/startup.png |
 | `make test` | builds the logic and runs the tests (pytest) |
-| `make light-load` | sweeps the loop from no load to 100 uA at each corner and prints the lowest load that keeps 45 degrees |
+| `make light-load` | sweeps the loop from no load to 100 uA at each corner on the extracted core and prints the lowest load that keeps 45 degrees |
 | `make crossings` | runs each block's bench at the crossings of the ranges and writes doc/crossings.md |
 | `make loop-mc` | runs the loop and the quiescent current on 16 mismatch seeds at each corner and writes doc/mismatch.md |
 | `make branches`, `make operating` | print every branch current and the loop's gm values at each corner, on the schematic only |
-| `bash .ci/run` | what CI runs: installs what it uses, builds, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `bash .ci/run` | what CI runs: installs what it uses, builds the logic and the layout, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-The tools are ngspice 45 with XSPICE d_cosim, Verilator, GNU make and g++, Python 3 with pytest and matplotlib, the SKY130 PDK under PDK_ROOT and `signoff`.
+The tools are ngspice 45 with XSPICE d_cosim, Verilator, Magic with the kit's device generators, KLayout's Python for the layout picture, GNU make and g++, Python 3 with pytest and matplotlib, the SKY130 PDK under PDK_ROOT and `signoff`.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, ldo.spice at the top |
+| cells/ | one hand-written SPICE subcircuit a block, ldo.spice at the top; core.spice is the schematic of the drawn core |
+| layout/ | core.tcl, the Magic script that draws the core, and png.py, its picture |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
-| benches/ | the sign-off decks, the whole-circuit stimulus and d_cosim includes, the block benches, and benches/schematic.toml for the runs on the schematic only |
-| peakstep/ | measurement scripts of the benches, the Butterworth sizing script, the plot and the generators of doc/crossings.md and doc/mismatch.md |
-| signoff/ | ldo.toml, the copy of the locked limits, and the pending list |
-| doc/ | design notes, the review table, the crossings and mismatch records, and notes on design failures |
+| benches/ | the sign-off decks (dac_range.sp for the core alone), the whole-circuit stimulus and d_cosim includes, the block benches, and benches/schematic.toml for the runs on the schematic only |
+| peakstep/ | measurement scripts of the benches, the Butterworth sizing script, the plot and the generators of doc/crossings.md, doc/mismatch.md and doc/extraction_shift.md |
+| signoff/ | ldo.toml, core.toml (the drawn core alone), the copy of the locked limits, and the pending list |
+| doc/ | design notes, the review table, the crossings, mismatch and extraction records, the layout picture, and notes on design failures |
 | tests/ | tests of the measurement scripts and the logic smoke test, with their cases, and the planted faults |

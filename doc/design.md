@@ -24,19 +24,21 @@ The transconductances come from the operating bench (benches/operating.sp, an op
 
 The placement at slow_cold gives C1 = 1.97 pF and C2 = 2.26 pF. C2 is drawn at 2.11 pF and with the pass device's Cgd of about 75 fF gives 2.19 pF. C1 is drawn at 3.93 pF, twice the placement's value. At fast_hot the pass device's gm3 is lowest for a given current and the MIM is at its low corner, so with the slow_cold value the output pole fell under the crossover below 100 uA (doc/notes/light_load_margin.md). The same equations at fast_hot and 60 uA give C1 = 4.2 pF. Both capacitors are arrays of four MIM units, because the kit's generator stops at 30 um a side, and both exceed the capacitance of their nodes: pg carries 1.0 to 1.5 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
 
+The gm values and the simulated crossover and margin of this table were run with the schematic's estimated wire loads, before the core was drawn; the extracted core's rows are in the Layout section below.
+
 The lower crossover costs supply rejection at 100 kHz, which follows the loop gain there. The psrr bench at slow_cold and 100 pF gives 27.1 dB with C1 at 1.97 pF, 23.5 dB at 2.95 pF and 20.9 dB at 3.93 pF (scratch runs of the signed deck on the schematic with C1 scaled), so the stretch row of 26 dB is missed.
 
 ## Load range
 
-Below the minimum load of 100 uA the output pole gm3/CL keeps falling with the pass current, while the crossover stays. `make light-load` sweeps the loop bench from no load to 100 uA at each corner and both load capacitances, and prints the lowest load from which every heavier load of the sweep keeps 45 degrees. On the schematic it gives:
+Below the minimum load of 100 uA the output pole gm3/CL keeps falling with the pass current, while the crossover stays. `make light-load` sweeps the loop bench from no load to 100 uA at each corner and both load capacitances, and prints the lowest load from which every heavier load of the sweep keeps 45 degrees. On the extracted core it gives (on the schematic with its estimated wire loads, before the core was drawn, fast_hot with 100 pF gave 25 uA and the rest the same):
 
 | corner | 20 pF | 100 pF |
 |---|---|---|
 | typical | 5 uA | 25 uA |
 | slow_cold | 5 uA | 20 uA |
-| fast_hot | 5 uA | 25 uA |
+| fast_hot | 5 uA | 30 uA |
 
-The grid is 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA. Below those loads the margin falls to negative values within a few microamperes, so the regulator has a minimum load of 25 uA with 100 pF, against no minimum load as an aim. A keeper at vout that gives way by 100 uA would remove it and is not built. The project's own row phase_margin_light holds 45 degrees at 70 uA at every corner with 20 and 100 pF, and `signoff run signoff/ldo.toml` gives 74.1 degrees at worst there, on the schematic.
+The grid is 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA. Below those loads the margin falls to negative values within a few microamperes, so the regulator has a minimum load of 30 uA with 100 pF, against no minimum load as an aim. A keeper at vout that gives way by 100 uA would remove it and is not built. The project's own row phase_margin_light holds 45 degrees at 70 uA at every corner with 20 and 100 pF, and `signoff run signoff/ldo.toml` gives 70.0 degrees at worst there, on the extracted core.
 
 ## Blocks
 
@@ -80,6 +82,36 @@ Each block's shortest bench is run at the crossings of the ranges by `make cross
 ## Mismatch
 
 `make loop-mc` runs the loop bench at 70 and 100 uA with 100 pF, and the branches bench, on 16 fixed seeds at typical, slow_cold and fast_hot, and writes doc/mismatch.md. On the schematic the worst margin is 68.9 degrees (slow_cold, 70 uA), the quiescent current stays between 7.4 and 9.8 uA, and MF2's idle current reaches 2.2 uA at fast_hot against 1.8 uA nominal there. No seed falls under a row.
+
+## Layout
+
+layout/core.tcl draws the core (ea1, ea2, MF2, the trim DAC, C1, C2 and the core's four transmission gates) in Magic from the kit's device generators, one generated cell a device size, and places every wire itself. `make layout` writes build/layout/core.gds and prints the size, 168.4 by 122.8 um (20,695 um2, core.area_um2 of `signoff run signoff/core.toml`). The picture is doc/core_layout.png.
+
+Floorplan, from the bottom:
+
+| band | what sits there |
+|---|---|
+| channel N | 38 metal3 tracks, one a net, for the nmos row and the DAC |
+| nmos row | ea1's eight load units with ea2's and MF2's replicas and a dummy at each end, then MF2's pull mirror, the nb sinks, the tie, and the switches of the input, C1, MF2 and the DAC, in a ptap ring |
+| channel P | 23 tracks for the pmos row |
+| pmos row | the input pair with its dummies, then the tail, ea2, MF2, the DAC's reference mirror and the pmos halves of the switches, in one nwell with an ntap ring |
+| channel C | 5 tracks for the capacitors |
+| capacitors | C1 and C2 as 2 x 2 arrays of MIM units (22 and 16.1 um), MF2's 10 um coupling capacitor |
+
+The DAC stands right of the rows as one row of its 43 devices stacked along y, in a ptap ring of its own, and its metal2 lines drop into channel N. Left of the rows the spine carries on metal2 the 19 nets that more than one channel holds. Each device's drain, source and gate drop a metal2 stub to their net's track in the channel below the row; metal1 stays inside a device, metal3 runs along the channels and metal4 only from a capacitor's top plate to its track. The gate pad of every device is carried on metal1 east of its source, so that the three stubs stand at least 0.44 um apart for any length.
+
+Matching:
+
+- Input pair: A B B A, each a 20 by 1 um lvt pmos, between two dummies with all terminals on vin, so both halves share one centroid along the row. The pmos ring's left side and a tap column right of the right dummy close a ring of ntap around the pair.
+- ea1's load: the eight 1 by 2 um lvt units as A B B A A B B A, with ea2's and MF2's n1-side replicas (the same unit) at the ends of the group and a dummy beyond each, all in one row and one orientation.
+- DAC: bit 0 in the middle, the ninth reference diode just below it and the half unit just above it, then bits 1 to 4 and the other eight diodes in mirrored pairs about the middle (mirrored sequence: diode, 4, 3, 4, 2, 4, diode, 3, 4, 1, 4, diode, 3, 4, 2, 4, diode, 3, 4), so that every bit's centroid and the diodes' centroid lie within one unit of the middle; a dummy with all terminals on vss at each end.
+- C1's top plate is on n1c and C2's on pg, MF2's coupling capacitor's on q: the high-impedance sides get the plate with the smaller parasitic, and the bottom plates sit on vout and cbn.
+
+`signoff run signoff/core.toml` passes KLayout's and Magic's rules, matches the layout to cells/core.spice, extracts 1609 fF of wiring (core.wiring_fF), and gives the DAC's range at the input as 20.8, 17.0 and 23.9 mV either side at typical, slow_cold and fast_hot against the specification's 15 mV. Its fault dac_dummy_drain, which ties the drain of the DAC's top dummy to bit 4's line, fails lvs.
+
+The extracted wiring on the loop's nodes, from doc/extraction_shift.md (`make shift`): n1 80 fF, ta 83 fF, pg 178 fF (98 fF of it to vout, in parallel with C2), n1c 240 fF (176 fF to vout, in parallel with C1) and g2 53 fF. The schematic had estimated 5, 3, 10, 5 and 5 fF; those estimates left cells/core.spice, since lvs refuses ideal capacitors in a drawn cell's schematic and the extraction carries the real ones. The make targets that run on the schematic alone (branches, operating, crossings, loop-mc) now run without wire loads in the core.
+
+Shift of the rows from the schematic to the extracted core (doc/extraction_shift.md): the phase margin falls by 4.1 degrees to 70.7 at worst and by 4.3 degrees at 70 uA, the undershoot rises by 38 mV to 271 mV and the overshoot by 20 mV to 193 mV, and the recovery after the light edge grows from 1.54 to 2.39 us at fast_hot with 100 pF. The fringe capacitance of the MIM arrays adds about 4.5 % to C1 and C2, and MF2's push, pull and q nodes, whose class-AB path carries the load step, gain 45 to 55 fF of wiring each; which of these moves the step rows most was not run apart. The quiescent current, start-up, dropout and supply rejection move by under 2 %, and the noise estimate rises by 9 uVrms to 160 uVrms. The errors after trim move by up to 2 mV either way, because the extraction renames and reorders the devices, so a seed draws another mismatch for each of them; the shift of a seed's error is not a shift of the circuit.
 
 ## Run time
 

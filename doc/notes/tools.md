@@ -16,3 +16,8 @@
 | ngspice | eq is a comparison operator in control expressions, so v(eq) is a syntax error | the block benches name that net eq_i |
 | ngspice | trapezoidal integration rings for hundreds of ns after a kit-cell edge, which shows as microamperes of false supply current | the ctrl bench runs with gear and reltol 1e-5 |
 | ngspice | a later .param line replaces an earlier one of the same name | shared includes set no supply, and each deck or the corner's header sets it once |
+| Magic's sky130 generators | under `units microns` they draw at the wrong scale and refuse their own contacts ("Mcon width must be at least 0.17um") | layout/core.tcl keeps Magic's own units and switches to microns only while it probes a generated cell |
+| Magic | `select area` clips the selection to the box, so `select bbox` of a probe box gives the box's edge, not the shape's | the probe takes the gate pad's height from a thin box across the cell's middle, then its width from a box of that height |
+| Magic's MIM generator | with nx and ny above 1 it joins the units of each column (top plates on metal4 between the rows, bottom plates through a metal4 strip over their edge) but not the columns | each column's plates drop to the channel's tracks, which join the columns |
+| Magic | `writeall` also tries to write the empty cell (UNNAMED) that it starts with, and complains | layout/core.tcl deletes that cell first |
+| signoff | the figures of a run on the extracted core are labelled 'schematic' in spec/values.csv and in the summary lines of `signoff sim` | listed in signoff/pending; `make shift` tells the runs apart by the decks, which name the core's source |
