@@ -115,4 +115,4 @@ Shift of the rows from the schematic to the extracted core (doc/extraction_shift
 
 ## Run time
 
-One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and reruns the phase margin row at every corner for the planted fault. In `signoff run signoff/ldo.toml` on 8 cores the rows took 78 s and the fault 4.5 s (report.json of that run).
+One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and reruns the phase margin row at every corner for the planted fault. In `signoff run signoff/ldo.toml` on 8 cores the rows took 78 s and the fault 4.5 s (report.json of that run). With the core drawn, `bash .ci/run` on a clean clone took 2 min 47 s of wall time on 8 cores, against an aim of 30 minutes: it draws the core (`make layout`), runs the 28 tests, signs off signoff/core.toml (drc 6.1 s, lvs 1.8 s, extraction 1.8 s, the DAC's range 26 s and its layout fault 2.7 s) and signoff/ldo.toml on the extracted core (rows 94 s, the circuit fault with its layout rebuilt 8.5 s), from the report.json files of that run.
