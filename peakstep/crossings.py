@@ -2,7 +2,7 @@
 
 import tomllib
 
-from peakstep.measure import ROOT, MeasureError, bound_text, circuit_revision, read_values, report_parser, script, within
+from peakstep.measure import MeasureError, bound_text, circuit_revision, included, read_values, report_parser, script, within
 
 
 def read_rows(config):
@@ -64,9 +64,7 @@ def document(config_path, corners, table, revision):
 def main(argv=None):
     args = report_parser(__doc__).parse_args(argv)
     config = tomllib.loads(args.config.read_text())
-    included = config.get("include", [])
-    available = [corner for name in ([included] if isinstance(included, str) else included)
-                 for corner in tomllib.loads((ROOT / name).read_text()).get("corner", [])]
+    available = [corner for part in included(config) for corner in part.get("corner", [])]
     available += config.get("corner", [])
     corners = [corner for name in args.corners for corner in available if corner["name"] == name]
     if len(corners) != len(args.corners):

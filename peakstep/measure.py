@@ -77,6 +77,12 @@ def circuit_revision(folders=("cells", "benches")):
     return commit + (", with uncommitted changes to cells or benches" if changed else "")
 
 
+def included(config):
+    """The parsed files that a parsed configuration includes (one name or a list), from the project's root."""
+    names = config.get("include", [])
+    return [tomllib.loads((ROOT / name).read_text()) for name in ([names] if isinstance(names, str) else names)]
+
+
 def bound_text(row):
     """A row's bounds in words, such as 'at least 45 deg'."""
     unit = f" {row['unit']}" if row.get("unit") else ""

@@ -10,18 +10,15 @@ import argparse
 import tomllib
 from pathlib import Path
 
-from peakstep.measure import MeasureError, bound_text, circuit_revision, read_values, script, within
+from peakstep.measure import MeasureError, bound_text, circuit_revision, included, read_values, script, within
 
 EXTRACTED = "* core, extracted by Magic"
 
 
 def rows_of(config):
-    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+    """The [[spec]] rows of a configuration and of the files it includes, the included ones first."""
     data = tomllib.loads(Path(config).read_text())
-    rows = []
-    if "include" in data:
-        rows += rows_of(Path(data["include"]))
-    return rows + data.get("spec", [])
+    return [row for part in included(data) for row in part.get("spec", [])] + data.get("spec", [])
 
 
 def core_kind(run):
