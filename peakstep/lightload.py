@@ -4,8 +4,7 @@ import argparse
 from pathlib import Path
 
 from peakstep.butterworth import number
-from peakstep.measure import MeasureError, read_values, script
-from peakstep.shift import core_kind
+from peakstep.measure import MeasureError, core_kind, read_values, script
 
 ROW = "phase_margin_light"
 FLOOR = 45.0

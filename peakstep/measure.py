@@ -77,6 +77,25 @@ def circuit_revision(folders=("cells", "benches")):
     return commit + (", with uncommitted changes to cells or benches" if changed else "")
 
 
+EXTRACTED = "* core, extracted by Magic"
+
+
+def core_kind(run):
+    """'extracted' or 'schematic', the same for every deck of a run, from the cells each deck read."""
+    kinds = set()
+    decks = sorted(Path(run, "spec").glob("*/*/cells.spice"))
+    for deck in decks:
+        text = deck.read_text()
+        if ".subckt core " not in text:
+            continue
+        kinds.add("extracted" if EXTRACTED in text else "schematic")
+    if not kinds:
+        raise MeasureError(f"{run}: no deck with the core")
+    if len(kinds) > 1:
+        raise MeasureError(f"{run}: decks with both a schematic and an extracted core")
+    return kinds.pop()
+
+
 def included(config):
     """The parsed files that a parsed configuration includes (one name or a list), from the project's root."""
     names = config.get("include", [])

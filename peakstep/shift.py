@@ -3,38 +3,21 @@
 Reads the values.csv of two `signoff sim` runs of the same benches, one with --schematic and one
 without, and checks in each run's decks which core it simulated: the extracted one starts with
 Magic's header line, the schematic one does not. signoff labels both runs' figures 'schematic'
-(doc/notes/tools.md), so the decks are what tell them apart.
+(doc/notes/tools.md), so the decks are what tell them apart (measure.core_kind).
 """
 
 import argparse
 import tomllib
 from pathlib import Path
 
-from peakstep.measure import MeasureError, bound_text, circuit_revision, included, read_values, script, within
-
-EXTRACTED = "* core, extracted by Magic"
+from peakstep.measure import (EXTRACTED, MeasureError, bound_text, circuit_revision, core_kind, included, read_values,
+                              script, within)
 
 
 def rows_of(config):
     """The [[spec]] rows of a configuration and of the files it includes, the included ones first."""
     data = tomllib.loads(Path(config).read_text())
     return [row for part in included(data) for row in part.get("spec", [])] + data.get("spec", [])
-
-
-def core_kind(run):
-    """'extracted' or 'schematic', the same for every deck of a run, from the cells each deck read."""
-    kinds = set()
-    decks = sorted(Path(run, "spec").glob("*/*/cells.spice"))
-    for deck in decks:
-        text = deck.read_text()
-        if ".subckt core " not in text:
-            continue
-        kinds.add("extracted" if EXTRACTED in text else "schematic")
-    if not kinds:
-        raise MeasureError(f"{run}: no deck with the core")
-    if len(kinds) > 1:
-        raise MeasureError(f"{run}: decks with both a schematic and an extracted core")
-    return kinds.pop()
 
 
 WIRED = ("n1", "ta", "pg", "n1c", "g2")

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from peakstep import butterworth, drift, lightload, loopgain, shift, startup, step
+from peakstep import measure
 from peakstep.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -411,12 +412,12 @@ def write_deck(run, bench, corner, core):
 
 def test_core_kind_from_the_decks(tmp_path):
     with pytest.raises(MeasureError):
-        shift.core_kind(tmp_path)
+        measure.core_kind(tmp_path)
     write_deck(tmp_path, "loop", "typical", "extracted")
-    assert shift.core_kind(tmp_path) == "extracted"
+    assert measure.core_kind(tmp_path) == "extracted"
     write_deck(tmp_path, "loop", "fast_hot", "schematic")
     with pytest.raises(MeasureError):
-        shift.core_kind(tmp_path)
+        measure.core_kind(tmp_path)
 
 
 def test_worst_of_a_row_by_its_bound(tmp_path):
