@@ -170,7 +170,6 @@ proc channel {ch ytop nets} {
         set ::XMAX($ch,$n) -1e9
         incr k
     }
-    return [expr {$ytop - 0.5 - 0.7 * ($k - 1) - 0.5}]
 }
 proc reach {ch net x} {
     if {![info exists ::TRACK($ch,$net)]} { error "net $net has no track in channel $ch" }
@@ -466,7 +465,7 @@ foreach n $SPINE {
 }
 drawtracks
 
-# ports, labelled on metal in the schematic's order
+# ports, labelled on their metal3 tracks in the schematic's order
 set PORTS {vin vss vref fb vout pg g2 pb nb cal cal_b eq eq_b trim0 trim1 trim2 trim3 trim4
            trim_b0 trim_b1 trim_b2 trim_b3 trim_b4}
 set k 1
@@ -476,13 +475,12 @@ foreach n $PORTS {
         if {[info exists TRACK($ch,$n)]} {
             set x $XMIN($ch,$n)
             set y $TRACK($ch,$n)
-            set layer metal3
             break
         }
     }
     if {$x eq ""} { error "port $n has no track" }
     box values [r5 [expr {$x - 0.1}]]um [r5 [expr {$y - 0.1}]]um [r5 [expr {$x + 0.1}]]um [r5 [expr {$y + 0.1}]]um
-    label $n c $layer
+    label $n c metal3
     port make $k
     incr k
 }
