@@ -17,11 +17,23 @@ module trim_sar #(parameter int BIT_CYCLES = 8, parameter int RELEASE_CYCLES = 8
   logic [RELEASE_WIDTH-1:0] release_count;
   logic equalize;
   logic released;
+  logic [1:0] enable_sync;
+  logic enabled;
 
   assign trim = code ^ 5'b10000;
   assign cal = !closed;
   assign eq = equalize;
   assign ready = released;
+  assign enabled = enable_sync[1];
+
+  // en is released through two flops, so that the search starts on one clock edge for every
+  // register even when en rises within their recovery time
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)
+      enable_sync <= '0;
+    else
+      enable_sync <= {enable_sync[0], 1'b1};
+  end
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
@@ -35,10 +47,12 @@ module trim_sar #(parameter int BIT_CYCLES = 8, parameter int RELEASE_CYCLES = 8
       released <= 1'b0;
     end else if (!searching && !closed) begin
       // start of the msb, its trial 1 is already in the code
-      searching <= 1'b1;
-      position <= 3'd4;
-      cycle <= '0;
-      equalize <= 1'b1;
+      if (enabled) begin
+        searching <= 1'b1;
+        position <= 3'd4;
+        cycle <= '0;
+        equalize <= 1'b1;
+      end
     end else if (searching) begin
       equalize <= 1'b0;
       if (cycle != LAST_CYCLE) begin

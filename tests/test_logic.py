@@ -11,8 +11,8 @@ LOGIC = ROOT / "benches" / "trim_logic.inc"
 LIBRARY = ROOT / "build" / "logic" / "trim_sar_cosim.so"
 VDD = 1.8
 
-# first clock edge after en at 3.51 us, then five bits and the release at 8 cycles each
-READY_US = 3.51 + 5 * 8 + 8
+# first clock edge after en at 3.51 us, two for en's synchronizer, then five bits and the release at 8 cycles each
+READY_US = 3.51 + 2 + 5 * 8 + 8
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.MULTILINE)
