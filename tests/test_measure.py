@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from peakstep import butterworth, drift, lightload, loopgain, shift, startup, step
+from peakstep import butterworth, decks, drift, lightload, loopgain, shift, startup, step
 from peakstep import measure
 from peakstep.measure import MeasureError
 
@@ -182,7 +182,7 @@ def test_placement_refuses_bad_input():
 # held-code drift
 
 def test_held_code_levels():
-    body = drift.held(drift.stimulus(), 22, 1.8)
+    body = drift.held(decks.stimulus(), 22, 1.8)
     levels = dict(re.findall(r"(?m)^Vhold_(\w+) hold_\w+ 0 (\S+)$", body))
     assert levels == {"cal": "0", "eq": "0", "trim0": "0", "trim1": "1.8", "trim2": "1.8", "trim3": "0", "trim4": "1.8"}
     assert "Xlogic" not in body and "trim_logic" not in body
@@ -196,10 +196,10 @@ def test_held_code_refuses_a_deck_without_logic(monkeypatch, tmp_path):
     header.write_text(".option seed=1\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(MeasureError):
-        drift.header(85)
+        decks.header(temperature=85)
     header.write_text(".temp 27\n.option seed=1\n")
     with pytest.raises(MeasureError):
-        drift.header(85)
+        decks.header(temperature=85)
 
 
 def test_drift_runs_keep_the_corner_supply(monkeypatch, tmp_path):
@@ -207,7 +207,7 @@ def test_drift_runs_keep_the_corner_supply(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp -40\n.param vdd=1.65\n.option seed=3\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    for deck in (drift.header(85) + drift.calibrated(drift.stimulus()), drift.header(85) + drift.held(drift.stimulus(), 16, 1.65)):
+    for deck in (decks.header(temperature=85) + drift.calibrated(decks.stimulus()), decks.header(temperature=85) + drift.held(decks.stimulus(), 16, 1.65)):
         assert re.findall(r"(?m)^\.param vdd=.*$", deck) == [".param vdd=1.65"]
         assert re.findall(r"(?m)^\.temp .*$", deck) == [".temp 85"]
 
