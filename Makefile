@@ -9,8 +9,9 @@ SEEDS := 16
 CROSSINGS := slow_cold,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
 BLOCK_BENCHES := bias comparator mf2 trimdac pass divider tgate ctrl
 LIGHT_LOADS := 0,1u,2u,5u,10u,15u,20u,25u,30u,40u,50u,70u,100u
+SPREAD_SEEDS := 200
 
-.PHONY: all logic layout layout-png shift startup test signoff branches operating light-load crossings loop-mc clean
+.PHONY: all logic layout layout-png shift startup test signoff branches operating light-load crossings loop-mc spread clean
 
 all: logic
 
@@ -95,6 +96,16 @@ loop-mc: logic
 	-cd $(ROOT) && $(LOOP_MC) --out build/loop_mc > build/loop_mc.log 2>&1
 	cd $(ROOT) && python3 -m peakstep.mismatch benches/schematic.toml build/loop_mc/spec/values.csv doc/mismatch.md \
 		--corners $(CORNERS) --samples $(SEEDS) --command "$(LOOP_MC)"
+
+# the model's code and error spread over many seeds, from block runs on the extracted core, outside sign-off
+# Two samples of the model bench at each corner give the spread its headers and netlists, and the
+# spread's seeds 1 and 2 must repeat them. signoff sim exits 1 when a row is missed there, so the script checks its files.
+spread: logic layout
+	mkdir -p $(ROOT)/build
+	-cd $(ROOT) && signoff sim signoff/ldo.toml model --corner $(CORNERS) --samples 2 --out build/spread_base \
+		> build/spread_base.log 2>&1
+	cd $(ROOT) && python3 -m peakstep.spread build/spread_base doc/spread.csv doc/spread.png --corners $(CORNERS) \
+		--seeds $(SPREAD_SEEDS) --work build/spread
 
 test: logic
 	cd $(ROOT) && python3 -m pytest -q tests
