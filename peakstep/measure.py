@@ -65,7 +65,7 @@ def read_values(path):
 
 
 def circuit_revision(folders=("cells", "benches")):
-    """The last commit that changed the circuit and its benches, and whether the tree differs from it."""
+    """The last commit that changed the folders, and whether the tree differs from it there."""
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
         if done.returncode != 0:
@@ -74,7 +74,7 @@ def circuit_revision(folders=("cells", "benches")):
 
     commit = git("log", "-1", "--format=%h", "--", *folders)
     changed = git("status", "--porcelain", "--", *folders)
-    return commit + (", with uncommitted changes to cells or benches" if changed else "")
+    return commit + (f", with uncommitted changes to {', '.join(folders)}" if changed else "")
 
 
 EXTRACTED = "* core, extracted by Magic"
