@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed once before design work, and a second set of cases was read against it later.
 The first landing was then reviewed on its netlists and waveforms (rows L1 to L4 and P1 to P3).
+Rows M1 and M2 are cases in trim_sar that no RTL simulation shows, met while its bench was built.
 Each row gives the failing case, its severity, the fix or the reason for none, and what covers it
 now. A row whose cover is not built says so.
 
@@ -19,9 +20,12 @@ now. A row whose cover is not built says so.
      - One output LSB is above the 1.5 mV agreement, and a static model misses residuals below
        0.2 LSB, since n1 rests at a rail after each decision.
      - serious
-     - eq shorts n1 to ta for the first clock of each bit. The model is to take the trip offset,
-       the offset in regulation, five bit weights and the divider ratio.
-     - eq is built and exercised by the startup bench. The model rows are not built yet (pending).
+     - eq shorts n1 to ta for the first clock of each bit. The model takes the trip offset in
+       calibration, the offset in regulation at 1 mA, five bit weights and the divider ratio from
+       block runs that share the seed's mismatch draw with its start-up run.
+     - model_code_typical, model_code, model_error_typical and model_error (model bench, ten seeds
+       at typical and three at each other corner, extracted core); tests/test_model.py, with
+       searches replayed at the bit boundaries.
    * - R2
      - A pass device sized for 10 mA alone leaves pg at its floor, falls into triode and loses
        phase margin at 10 mA.
@@ -34,7 +38,8 @@ now. A row whose cover is not built says so.
      - moderate
      - A half unit in the DAC during calibration rounds the search. Divider halves are 0.69 um wide
        and 440 um2.
-     - trim_error rows on their seeds. The 200-seed spread is not built yet (pending).
+     - trim_error rows on their seeds; `make spread`, the model on block runs of 200 seeds at
+       each corner (doc/spread.csv).
    * - R4
      - pg swings about 0.6 V at slow_cold, so 25 uA from MF2 uses most of the edge.
      - moderate
@@ -54,8 +59,9 @@ now. A row whose cover is not built says so.
      - moderate
      - The all-zero state is the off state. The d_cosim wrapper also sends the off state as all
        zeros, because d_cosim holds its outputs low through the operating point.
-     - tests/test_logic.py checks cal and the code at time zero. The Icarus reset row is not
-       built yet (pending).
+     - logic_reset (the Icarus reset test of the logic bench); the same test under Verilator,
+       which counts as a failure of logic_bench any output off its off-state value at time zero
+       or after reset; tests/test_logic.py checks cal and the code at time zero in ngspice.
    * - R7
      - A DAC of exactly 15 mV at -40 C falls short on half the slow_cold seeds.
      - moderate
@@ -145,3 +151,18 @@ now. A row whose cover is not built says so.
        The layout fault ties the drain of a DAC dummy to bit 4's line, which lvs sees.
      - the faults check of `signoff run signoff/ldo.toml` (c1_switch_phase, caught by
        phase_margin) and of `signoff run signoff/core.toml` (dac_dummy_drain, caught by lvs).
+   * - M1
+     - en rises within the registers' recovery time before a clock edge, so some leave reset on
+       that edge and others a clock later; with searching set and position at 0 the search
+       decides bit 0 alone and releases the loop with a wrong code.
+     - serious
+     - en passes two synchronizer flops, reset by en, before the search may start. The all-zero
+       state stays the off state, and ready rises 2 us later (doc/notes/trim_sar_enable_release.md).
+     - logic_bench, which checks every output at every edge with the two synchronizer clocks;
+       the startup row.
+   * - M2
+     - cmp changes at a clock edge, and the flop that takes the decision is left undecided.
+     - minor
+     - None. Nothing reads that bit within the clock period except the DAC, and either value is a
+       correct decision for a trip point that close.
+     - none by simulation; the reason is in doc/notes/trim_sar_enable_release.md.

@@ -85,10 +85,12 @@ On a fresh machine of the project's kind:
 | `make light-load` | sweeps the loop from no load to 100 uA at each corner on the extracted core and prints the lowest load that keeps 45 degrees |
 | `make crossings` | runs each block's bench at the crossings of the ranges and writes doc/crossings.md |
 | `make loop-mc` | runs the loop and the quiescent current on 16 mismatch seeds at each corner and writes doc/mismatch.md |
+| `make spread` | runs the model's block runs on 200 seeds at each corner on the extracted core, eight at a time, and writes doc/spread.csv and doc/spread.png |
+| `signoff sim signoff/ldo.toml logic` | runs the logic bench and the reset test in Verilator and Icarus and prints their failures and unknown outputs |
 | `make branches`, `make operating` | print every branch current and the loop's gm values at each corner, on the schematic only |
 | `bash .ci/run` | what CI runs: installs what it uses, builds the logic and the layout, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-The tools are ngspice 45 with XSPICE d_cosim, Verilator, Magic with the kit's device generators, KLayout's Python for the layout picture, GNU make and g++, Python 3 with pytest and matplotlib, the SKY130 PDK under PDK_ROOT and `signoff`.
+The tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic with the kit's device generators, KLayout's Python for the layout picture, GNU make and g++, Python 3 with pytest and matplotlib, the SKY130 PDK under PDK_ROOT and `signoff`.
 
 ## Files
 
@@ -97,8 +99,8 @@ The tools are ngspice 45 with XSPICE d_cosim, Verilator, Magic with the kit's de
 | cells/ | one hand-written SPICE subcircuit a block, ldo.spice at the top; core.spice is the schematic of the drawn core |
 | layout/ | core.tcl, the Magic script that draws the core, and png.py, its picture |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
-| benches/ | the sign-off decks (dac_range.sp for the core alone), the whole-circuit stimulus and d_cosim includes, the block benches, and benches/schematic.toml for the runs on the schematic only |
-| peakstep/ | measurement scripts of the benches, the Butterworth sizing script, the plot and the generators of doc/crossings.md, doc/mismatch.md and doc/extraction_shift.md |
+| benches/ | the sign-off decks (dac_range.sp for the core alone), the whole-circuit stimulus and d_cosim includes, the block benches, the logic bench and reset test (benches/logic/), and benches/schematic.toml for the runs on the schematic only |
+| peakstep/ | the trim model (model.py), its block runs (blockruns.py) and spread (spread.py), the logic bench's script (logic.py), measurement scripts of the other benches, the Butterworth sizing script, the plot and the generators of doc/crossings.md, doc/mismatch.md and doc/extraction_shift.md |
 | signoff/ | ldo.toml, core.toml (the drawn core alone), the copy of the locked limits, and the pending list |
-| doc/ | design notes, the review table, the crossings, mismatch and extraction records, the layout picture, and notes on design failures |
-| tests/ | tests of the measurement scripts and the logic smoke test, with their cases, and the planted faults |
+| doc/ | design notes, the review table, the crossings, mismatch, extraction and spread records, the layout picture, and notes on design failures |
+| tests/ | tests of the model and the measurement scripts, the logic smoke test and the logic bench's tests, with their cases, and the planted faults |
