@@ -28,7 +28,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with 
 | error after trim, three seeds at each other corner | 10 mV | 2.37 mV | slow_cold sample 3 | extracted core |
 | error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.01 mV | typical sample 8 | extracted core |
 | error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 4.38 mV | fast_hot sample 3 | extracted core |
-| enable to trimmed output within 1 % | 100 us | 44.4 us | slow_cold | extracted core |
+| enable to trimmed output within 1 % | 100 us | 46.4 us | slow_cold | extracted core |
 | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 70.7 deg | slow_cold, 100 uA, 100 pF | extracted core |
 | phase margin at 70 uA, 20 and 100 pF | 45 deg | 70.0 deg | fast_hot, 100 pF | extracted core |
 | undershoot, both edges | 300 mV | 271 mV | fast_hot, 100 pF | extracted core |
@@ -38,12 +38,18 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with 
 | shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C | extracted core |
 | quiescent current at 100 uA, clock stopped | 30 uA | 8.47 uA | typical | extracted core |
 | trim DAC's range at the input, either side | 15 mV | 17.0 mV | slow_cold | extracted core alone |
+| model against transistors, trim code, 16 seeds | 1 LSB | 0 LSB | every seed | model, extracted core |
+| model against transistors, error after trim, 16 seeds | 1.5 mV | 0.54 mV | typical sample 10 | model, extracted core |
+| logic bench failures, Verilator and Icarus | 0 | 0 | | RTL |
+| outputs unknown after reset, Icarus | 0 | 0 | | RTL |
+| error before trim (code 10000), 200 seeds a corner, `make spread` | | 17.1 mV | slow_cold | model on block runs, extracted core |
+| error after trim, 200 seeds a corner, `make spread` | 10 mV | 5.38 mV | fast_hot | model on block runs, extracted core |
 | supply rejection at 100 kHz, 10 mA (stretch, missed) | 26 dB | 21.2 dB | slow_cold, 100 pF | extracted core |
 | output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 160 uVrms | fast_hot | extracted core |
 
 The phase margin at 70 uA is a row of the project's own, below the specified minimum load. The loop keeps 45 degrees down to 30 uA with 100 pF and 5 uA with 20 pF at every corner (`make light-load`, extracted core), so the regulator still has a minimum load there. C1 was doubled to reach that, which lowered the supply rejection at 100 kHz under its stretch row (doc/design.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
-The rows on the Python model, the logic bench and the OpenROAD flow are not built yet. They stand in signoff/pending with every other open item, and CI prints that list.
+The model's rows compare its prediction with the same seed's start-up on the extracted core, and the spread's figures come from doc/spread.csv (`make spread`, outside CI); doc/design.md describes both. The rows on the OpenROAD flow are not built yet. They stand in signoff/pending with every other open item, and CI prints that list.
 
 The core as drawn by layout/core.tcl, 168.4 by 122.8 um (`make layout`; the picture by `make layout-png`, layout/png.py):
 

@@ -63,13 +63,64 @@ The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n
 
 ## Calibration
 
-At enable the logic is in its off state, cal high and code 10000. The pass gate is pulled to vin, both amplifier inputs sit at vref, C1 is open and MF2 is held off, so ea2 runs as a comparator into the nand2 of ctrl. trim_sar searches MSB first, eight clocks a bit with eq for the first, keeps a trial bit when cmp is low, then closes the loop and raises ready eight clocks later. With the 1 MHz clock the loop closes about 41 us after enable, and vout is within 1 % of its final value 43.8 to 44.3 us after enable at the three corners (the startup row of `signoff run signoff/ldo.toml`).
+At enable the logic is in its off state, cal high and code 10000. The pass gate is pulled to vin, both amplifier inputs sit at vref, C1 is open and MF2 is held off, so ea2 runs as a comparator into the nand2 of ctrl. trim_sar waits two clocks for en to pass its synchronizer, searches MSB first, eight clocks a bit with eq for the first, keeps a trial bit when cmp is low, then closes the loop and raises ready eight clocks later. With the 1 MHz clock the loop closes about 42 us after enable, and vout is within 1 % of its final value 45.9 to 46.4 us after enable at the three corners (the startup row of `signoff run signoff/ldo.toml`).
 
 One output LSB is about 2.7 mV at typical (two units of 12.1 nA over gm1 of 18.2 uS, doubled by the divider). The range is +-16.9 mV at the input at slow_cold, from 332.6 nA of the trimdac block bench at 1.65 V over gm1 of 19.7 uS (doc/crossings.md, doc/notes/trimdac.md). The search rounds because of the half unit, and the errors after trim in the results table include the residual, the comparator's trip offset and the shift from calibration to regulation. The divider's mismatch is not trimmed.
 
 A code found at -40 C is worth more at the input at 85 C, because the DAC's step is a current and gm1 falls with temperature. The pair runs in moderate inversion, so gm1 falls by 15 % from -40 to 85 C at typical (operating bench at 20.2 and 17.3 uS), not by the 35 % of weak inversion. The drift bench (peakstep/drift.py) calibrates at one end of the range, holds the code at the other, and reports the larger error of the two directions. It is a row of the project's own configuration on the ten typical seeds (trim_drift) and on three seeds at slow_cold and fast_hot (trim_drift_corners), where each run takes the corner's process and supply and only the temperature changes. `signoff run signoff/ldo.toml` gives 4.73 mV at worst at typical and 4.17 mV at the other corners, on the schematic.
 
 The comparator bench (benches/blocks/comparator.sp, in `make crossings`, schematic) finds a systematic trip offset of -0.25 to -0.52 mV at the input over the crossings, from ea2's replica, whose drain sits near 1 V while ea1's load units sit at 0.4 to 0.6 V. It enters the error after trim with the shift from calibration to regulation, within the 1 mV budgeted for both.
+
+## Model
+
+peakstep/model.py predicts a seed's trim code and its error before and after trim from five quantities, all referred to the amplifier's input. The block runs of peakstep/blockruns.py measure them on the whole regulator with the logic replaced by held levels, on the extracted core:
+
+| quantity | block run |
+|---|---|
+| trip point T0, inp - vref at which cmp falls, code 00000 | calibrate: cal high, eq low, inp driven to vref + vtrip by a source beside the input switch, vtrip swept |
+| bit weights w0 to w4, the trip point's rise with each bit alone | calibrate, codes 00001 to 10000 |
+| pre-trim offset, fb - vref at code 10000 | regulate: cal low, 1 mA, operating point |
+| divider ratio, fb / vout | regulate |
+
+The trip point includes the half unit, because cal switches it with the rest of the calibration configuration. The model then reads:
+
+    trip(c)  = T0 + sum of w_i over the set bits of c
+    cmp(c)   = trip(c) > 0
+    search   : from bit 4 down, try the bit at 1 and clear it when cmp is high
+    vout(c)  = (vref + offset + trip(c) - trip(10000)) / ratio
+    error(c) = |vout(c) - 1.200 V|
+
+The error before trim is error(10000), and the error after trim is error at the searched code. The difference between the trip point at 10000 and the offset in regulation is the half unit together with the shift from calibration to regulation. On the model bench's seeds it lies between -0.8 and -1.9 mV at typical, -0.4 and -0.7 mV at slow_cold and -1.3 and -1.6 mV at fast_hot (cal_shift_mv), where half of bit 0 at the input is 0.5 to 0.8 mV.
+
+Each trip point comes from a sweep in 1 mV steps over +-60 mV and a second in 10 uV steps over +-1.5 mV about the first crossing. cmp falls from 90 to 10 % of the supply within 46 uV, so a coarse sweep alone misplaced the trip points by up to a tenth of an LSB (doc/notes/model_trip_resolution.md).
+
+The model bench (`model`, a command bench of signoff/ldo.toml) runs both block runs and the whole circuit's start-up for each seed and prints the differences of code and error. Its decks hold the same ldo instance first, and ngspice draws mismatch device by device in netlist order, so the three runs share one draw. Each prints the threshold shift (delvto) of the core's first transistor, and the bench fails if they differ. The bench's start-up runs also reproduce the start-up bench's runs of the same seeds, with the same codes and errors to five digits. In `signoff run signoff/ldo.toml` the model finds the transistors' code on every one of the 16 seeds, and the errors differ by 0.54 mV at worst (typical sample 10) against 1.5 mV. The model's error is the lower one on 15 of them. The transistors' error is read at the end of an 80 us start-up, and in the extracted start-up run of typical seed 1 (`make shift`, before en's synchronizer) vout was still falling by 4.5 uV a microsecond there and lay 0.44 mV above the operating point of the same code. The cause of that slow tail was not run apart.
+
+`make spread` runs the block runs of seeds 1 to 200 at each corner and writes doc/spread.csv and doc/spread.png. It takes its headers and netlists from a two-seed run of the model bench and checks that its own seeds 1 and 2 give the same trip points. With code 10000 the worst seed is 16.5 to 17.1 mV from 1.200 V, and after trim 4.46 mV at typical, 4.39 mV at slow_cold and 5.38 mV at fast_hot, where the output LSB is largest. The codes found lie between 9 and 25.
+
+| corner | error before trim, mean / sigma / worst (mV) | error after trim, mean / sigma / worst (mV) | codes |
+|---|---|---|---|
+| typical | 5.42 / 3.98 / 16.47 | 1.41 / 1.06 / 4.46 | 10 to 23 |
+| slow_cold | 5.51 / 4.03 / 17.07 | 1.03 / 0.84 / 4.39 | 9 to 25 |
+| fast_hot | 5.37 / 3.92 / 16.69 | 1.89 / 1.22 / 5.38 | 11 to 22 |
+
+![trim codes and errors over 200 seeds](spread.png)
+
+## Logic
+
+rtl/trim_sar.sv holds the search. Its all-zero state is the off state (cal high, code 10000), because Verilator starts registers at zero. en resets every register at once when it falls and is released through two flops, so that every register leaves the off state on one clock edge (doc/notes/trim_sar_enable_release.md).
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 1 MHz calibration clock |
+| en | in | asynchronous reset, active low, released after two clocks |
+| cmp | in | comparator decision, high when the code is too high |
+| trim[4:0] | out | trim code, 10000 in the off state |
+| cal | out | high in the off state and during the search |
+| eq | out | high for the first clock of each bit |
+| ready | out | high eight clocks after cal falls |
+
+The logic bench (`logic`, a command bench with no corners, peakstep/logic.py) runs benches/logic/trim_sar_bench.sv in Verilator and in Icarus against a comparator that follows the model's rule. Its 424 cases are four DACs (binary with 1.4 mV a unit, bit 4 1.4 times too large, bit 4 0.8 times too small, and every bit off by its own amount), each with trip points on every code boundary and 1 uV either side of it, and beyond both ends of the range. The expected codes come from the model's search. Every case resets the logic, searches with every output checked at every clock edge, stops the clock for 160 cycles at a point that moves from case to case, holds the code for 256 cycles while cmp toggles, drops en between edges at another moving point, and searches again. benches/logic/trim_sar_reset.sv holds en low over two clock edges and counts the outputs that are X or Z. In Icarus the outputs are X before the first clock edge, because en held low from time zero makes no falling edge, and known after it. Under Verilator the same test checks the off state at time zero and after reset. `signoff run signoff/ldo.toml` gives no failure and no unknown output, and the planted slip of fault_logic (bit 2's keep rule inverted) gives 4624 failures.
 
 ## Crossings
 
@@ -115,4 +166,4 @@ Shift of the rows from the schematic to the extracted core (doc/extraction_shift
 
 ## Run time
 
-One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and reruns the phase margin row at every corner for the planted fault. In `signoff run signoff/ldo.toml` on 8 cores the rows took 78 s and the fault 4.5 s (report.json of that run). With the core drawn, `bash .ci/run` on a clean clone took 2 min 47 s of wall time on 8 cores, against an aim of 30 minutes: it draws the core (`make layout`), runs the 28 tests, signs off signoff/core.toml (drc 6.1 s, lvs 1.8 s, extraction 1.8 s, the DAC's range 26 s and its layout fault 2.7 s) and signoff/ldo.toml on the extracted core (rows 94 s, the circuit fault with its layout rebuilt 8.5 s), from the report.json files of that run.
+One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and for the planted faults reruns the phase margin row and the function row at every corner and the logic bench once. The model bench adds 16 runs of one start-up and two block runs each. Its calibration run, two sweeps at each of six codes and about 2,500 operating points in all, is the longest part: the whole bench took 55 s for typical seed 1 on an idle machine, timed by hand with `time`. `bash .ci/run` on a clean clone took 5 min 15 s of wall time on 8 cores, against an aim of 30 minutes: it draws the core (`make layout`), runs the 115 tests in 34 s, signs off signoff/core.toml (drc 7.4 s, lvs 2.3 s, extraction 2.3 s, the DAC's range 28 s and its layout fault 2.6 s) and signoff/ldo.toml on the extracted core (rows 218 s, the three planted faults 18 s), from the report.json files of that run. `make spread`, outside CI, took about 73 minutes on 8 cores for its 600 seeds and the two-seed base run.
