@@ -58,7 +58,7 @@ def draw_lines(probe):
     return f'let draw = {probe}\necho "draw_v = $&draw"'
 
 
-def calibrate_deck(vdd):
+def calibrate_deck(vdd, probe):
     """The calibration configuration at each code of CODES, inp forced to vref + vtrip and swept."""
     sweeps = []
     for code in CODES:
@@ -89,15 +89,15 @@ echo "above{code}_v = $&above{code}"
 .control
 save v(cmp)
 {"".join(sweeps)}
-DRAW
+{draw_lines(probe)}
 .endc"""
 
 
-def regulate_deck():
-    return """.control
+def regulate_deck(probe):
+    return f""".control
 save v(vout) v(xldo.fb) v(vref)
 op
-DRAW
+{draw_lines(probe)}
 let vout = v(vout)
 let fb = v(xldo.fb)
 let vref = v(vref)
@@ -130,26 +130,23 @@ def parameters(calibrate_log, regulate_log, vdd):
         vref=regulation["vref_v"])
 
 
-def block_runs(folder, vdd, netlist=None, header=None):
+def block_runs(folder, vdd, probe, netlist=None, header=None):
     """The calibration and regulation runs of one seed; returns its parameters and the draw they saw."""
-    netlist_text = Path(netlist or os.environ["SIGNOFF_NETLIST"]).read_text()
-    probe = draw_probe(netlist_text)
     head = decks.header(text=header)
     top = decks.circuit(netlist, logic=False)
     logs = {}
-    for name, levels, control in (("calibrate", decks.code_levels(0, vdd, cal=1), calibrate_deck(vdd)),
-                                  ("regulate", decks.code_levels(model.OFF_CODE, vdd), regulate_deck())):
+    for name, levels, control in (("calibrate", decks.code_levels(0, vdd, cal=1), calibrate_deck(vdd, probe)),
+                                  ("regulate", decks.code_levels(model.OFF_CODE, vdd), regulate_deck(probe))):
         body = decks.held(decks.stimulus(), levels)
-        logs[name] = decks.run(folder, name, head + top + "\n" + body + "\n" + control.replace("DRAW", draw_lines(probe)))
+        logs[name] = decks.run(folder, name, head + top + "\n" + body + "\n" + control)
     draws = {name: decks.printed(log, "draw_v", name) for name, log in logs.items()}
     if draws["calibrate"] != draws["regulate"]:
         raise MeasureError(f"the block runs drew different mismatch: {draws}")
     return parameters(logs["calibrate"], logs["regulate"], vdd), draws["calibrate"]
 
 
-def whole_circuit(folder, vdd):
+def whole_circuit(folder, vdd, probe):
     """The start-up of the whole regulator with its logic, with the same ldo instance first."""
-    probe = draw_probe(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     deck = decks.header() + decks.circuit() + "\n" + decks.stimulus() + "\n" + decks.startup_control(STARTUP_STOP, draw_lines(probe))
     log = decks.run(folder, "startup", deck)
     found = startup.figures(startup.read_waveform(Path(folder, "startup_wave.txt")), vdd)
@@ -159,8 +156,9 @@ def whole_circuit(folder, vdd):
 def main(folder):
     folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    found, draw = block_runs(folder, vdd)
-    transistors, startup_draw = whole_circuit(folder, vdd)
+    probe = draw_probe(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    found, draw = block_runs(folder, vdd, probe)
+    transistors, startup_draw = whole_circuit(folder, vdd, probe)
     if startup_draw != draw:
         raise MeasureError(f"the start-up drew {startup_draw} V where the block runs drew {draw} V")
 

@@ -41,9 +41,9 @@ def header(temperature=None, seed=None, text=None):
     text = text if text is not None else Path(os.environ["SIGNOFF_HEADER"]).read_text()
     if not re.search(r"(?m)^\.param vdd=", text):
         raise MeasureError("the header sets no vdd")
-    for key, pattern, line in (("temperature", r"(?m)^\.temp .*$", f".temp {temperature}"),
-                               ("seed", r"(?m)^\.option seed=\d+", f".option seed={seed}")):
-        if locals()[key] is None:
+    for key, value, pattern, line in (("temperature", temperature, r"(?m)^\.temp .*$", f".temp {temperature}"),
+                                      ("seed", seed, r"(?m)^\.option seed=\d+", f".option seed={seed}")):
+        if value is None:
             continue
         text, count = re.subn(pattern, line, text)
         if count != 1:

@@ -6,11 +6,10 @@ process, supply and seed from the corner's header and only the temperature from 
 """
 
 import os
-import re
 from pathlib import Path
 
 from peakstep import decks, startup
-from peakstep.measure import MeasureError, command
+from peakstep.measure import command
 
 ENDS = (-40, 85)
 CALIBRATE_STOP = "80u"
@@ -40,10 +39,7 @@ def direction(folder, calibrate_at, hold_at, vdd):
     found = startup.figures(startup.read_waveform(wave), vdd)
     name = f"hold_{hold_at}".replace("-", "m")
     log = decks.run(folder, name, decks.header(temperature=hold_at) + decks.circuit() + "\n" + held(body, found["code"], vdd))
-    match = re.search(r"(?m)^vout_held\s*=\s*(\S+)", log)
-    if not match:
-        raise MeasureError(f"{name}: vout_held was not measured")
-    return found, float(match[1])
+    return found, decks.printed(log, "vout_held", name)
 
 
 def main(folder):

@@ -38,7 +38,8 @@ def corner_setup(base, corner):
     match = re.search(r"(?m)^\.param vdd=(\S+)", header.read_text())
     if not match:
         raise MeasureError(f"{header} sets no vdd")
-    return {"header": header.read_text(), "netlist": str(netlist), "vdd": float(match[1]), "trips_mv": trips}
+    return {"header": header.read_text(), "netlist": str(netlist), "vdd": float(match[1]), "trips_mv": trips,
+            "probe": blockruns.draw_probe(netlist.read_text())}
 
 
 def one_seed(task):
@@ -46,7 +47,7 @@ def one_seed(task):
     folder = Path(work, corner, f"seed_{seed}")
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        found, _ = blockruns.block_runs(folder, setup["vdd"], netlist=setup["netlist"],
+        found, _ = blockruns.block_runs(folder, setup["vdd"], setup["probe"], netlist=setup["netlist"],
                                         header=decks.header(seed=seed, text=setup["header"]))
     except MeasureError as error:
         return corner, seed, None, str(error)
