@@ -11,7 +11,7 @@ BLOCK_BENCHES := bias comparator mf2 trimdac pass divider tgate ctrl
 LIGHT_LOADS := 0,1u,2u,5u,10u,15u,20u,25u,30u,40u,50u,70u,100u
 SPREAD_SEEDS := 200
 
-.PHONY: all logic layout layout-png shift startup test signoff branches operating light-load crossings loop-mc spread clean
+.PHONY: all logic flow layout layout-png shift startup test signoff branches operating light-load crossings loop-mc spread clean
 
 all: logic
 
@@ -27,6 +27,10 @@ $(LOGIC)/trim_sar_cosim.so: $(LOGIC_SOURCES)
 		< /dev/null > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(LOGIC)/.so || (cat $(LOGIC)/vlnggen.log; exit 1)
 	mv $(LOGIC)/.so $@
+
+# trim_sar through the stock OpenROAD flow into build/flow, with its slacks and violations
+flow:
+	cd $(ROOT) && python3 -m peakstep.flow build/flow
 
 # the core drawn from layout/core.tcl with the kit's device generators; the script prints the core's size
 PDK_ROOT ?= /opt/pdk
