@@ -18,6 +18,8 @@ Cload vout 0 {cload}
 .control
 option sparse
 noise v(vout) vsup dec 20 100 1meg
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vout_uvrms = 1e6 * onoise_total
 print vout_uvrms

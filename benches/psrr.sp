@@ -17,6 +17,7 @@ Cload vout 0 {cload}
 
 .control
 ac dec 20 1k 10meg
+wrdata psrr_curve.txt vdb(vout)
 meas ac supply_gain find vdb(vout) at=100k
 let psrr_db = -supply_gain
 print psrr_db

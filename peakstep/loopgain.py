@@ -30,8 +30,8 @@ def loop_gain(voltage_rows, current_rows):
     return result
 
 
-def margins(gain):
-    """DC gain in dB, crossover in Hz and phase margin in degrees at the first unity crossing."""
+def phase_deg(gain):
+    """The loop's phase in degrees at each frequency, unwrapped from the lowest one."""
     phase, previous, unwrapped = [], None, 0.0
     for _, value in gain:
         angle = math.degrees(math.atan2(value.imag, value.real))
@@ -42,6 +42,12 @@ def margins(gain):
                 unwrapped += 360
         previous = angle + unwrapped
         phase.append(previous)
+    return phase
+
+
+def margins(gain):
+    """DC gain in dB, crossover in Hz and phase margin in degrees at the first unity crossing."""
+    phase = phase_deg(gain)
     if abs(gain[0][1]) <= 1:
         raise MeasureError("the loop gain is below one at the lowest frequency")
     if not -170 < phase[0] < 10:
