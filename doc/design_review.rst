@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed once before design work, and a second set of cases was read against it later.
-The first landing was then reviewed on its netlists and waveforms (rows L1 to L4 and P1 to P3).
+The first landing was then reviewed on its netlists and waveforms (rows L1 to L4 and P1 to P5).
 Rows M1 and M2 are cases in trim_sar that no RTL simulation shows, met while its bench was built.
 Each row gives the failing case, its severity, the fix or the reason for none, and what covers it
 now. A row whose cover is not built says so.
@@ -66,7 +66,9 @@ now. A row whose cover is not built says so.
      - A DAC of exactly 15 mV at -40 C falls short on half the slow_cold seeds.
      - moderate
      - 16 mV nominal at -40 C.
-     - The DAC's range row belongs to the core configuration, which is not built yet (pending).
+     - dac_range, the row of `signoff run signoff/core.toml` on the extracted core alone (DAC's range
+       at the input at codes 0 and 31, every corner, 15 mV either side): 17.0 mV at worst, at
+       slow_cold.
    * - R8
      - An offset between the null points of ea2 and MF2 raises the quiescent current or starves
        ea2.
@@ -151,6 +153,23 @@ now. A row whose cover is not built says so.
        The layout fault ties the drain of a DAC dummy to bit 4's line, which lvs sees.
      - the faults check of `signoff run signoff/ldo.toml` (c1_switch_phase, caught by
        phase_margin) and of `signoff run signoff/core.toml` (dac_dummy_drain, caught by lvs).
+   * - P4
+     - The flow figures first planned differed from the names of the rows that judge them, so
+       those rows would never have been judged.
+     - moderate
+     - The flow bench prints exactly flow.setup_slack_slow_ns, flow.hold_slack_slow_ns,
+       flow.setup_slack_fast_ns, flow.hold_slack_fast_ns, flow.drc_violations and
+       flow.antenna_violations, and no other figure.
+     - flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_drc and flow_antenna
+       (flow bench of `signoff run signoff/ldo.toml`, peakstep/flow.py); tests/test_flow.py.
+   * - P5
+     - The load-range repair, the crossings, a fault, the layout, extraction and the swap in one
+       piece of work would stall the drawing on a miss in the loop.
+     - moderate
+     - The work landed in pieces, each green on its own: the repairs, crossings and circuit fault;
+       the drawn core with its configuration and the swap; the model and the logic; the flow with
+       the datasheet.
+     - each piece's own run of .ci/run on a clean clone.
    * - M1
      - en rises within the registers' recovery time before a clock edge, so some leave reset on
        that edge and others a clock later; with searching set and position at 0 the search
@@ -165,4 +184,6 @@ now. A row whose cover is not built says so.
      - minor
      - None. Nothing reads that bit within the clock period except the DAC, and either value is a
        correct decision for a trip point that close.
-     - none by simulation; the reason is in doc/notes/trim_sar_enable_release.md.
+     - flow_setup_slow and flow_hold_fast, which time cmp from ctrl's nand2 into the decision
+       flops at both Liberty corners, so a settled cmp is always taken. The undecided flop itself
+       is not simulated; the reason it does no harm is in doc/notes/trim_sar_enable_release.md.

@@ -42,6 +42,9 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with 
 | model against transistors, error after trim, 16 seeds | 1.5 mV | 0.54 mV | typical sample 10 | model, extracted core |
 | logic bench failures, Verilator and Icarus | 0 | 0 | | RTL |
 | outputs unknown after reset, Icarus | 0 | 0 | | RTL |
+| worst setup slack, slow and fast Liberty, 5 % derate | 0 ns | 996.134 ns | slow | routed trim_sar |
+| worst hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.127 ns | fast | routed trim_sar |
+| violations after detailed routing, antenna violations | 0 | 0 | | routed trim_sar |
 | error before trim (code 10000), 200 seeds a corner, `make spread` | | 17.1 mV | slow_cold | model on block runs, extracted core |
 | error after trim, 200 seeds a corner, `make spread` | 10 mV | 5.38 mV | fast_hot | model on block runs, extracted core |
 | supply rejection at 100 kHz, 10 mA (stretch, missed) | 26 dB | 21.2 dB | slow_cold, 100 pF | extracted core |
@@ -49,7 +52,9 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with 
 
 The phase margin at 70 uA is a row of the project's own, below the specified minimum load. The loop keeps 45 degrees down to 30 uA with 100 pF and 5 uA with 20 pF at every corner (`make light-load`, extracted core), so the regulator still has a minimum load there. C1 was doubled to reach that, which lowered the supply rejection at 100 kHz under its stretch row (doc/design.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
-The model's rows compare its prediction with the same seed's start-up on the extracted core, and the spread's figures come from doc/spread.csv (`make spread`, outside CI); doc/design.md describes both. The rows on the OpenROAD flow are not built yet. They stand in signoff/pending with every other open item, and CI prints that list.
+The model's rows compare its prediction with the same seed's start-up on the extracted core, and the spread's figures come from doc/spread.csv (`make spread`, outside CI); doc/design.md describes both. The slacks and violations come from the kit's stock OpenROAD flow on sky130_fd_sc_hd, run by the flow bench, with the slow Liberty at ss, -40 C, 1.60 V and the fast one at ff, -40 C, 1.95 V. What is not met stands in signoff/pending, and CI prints that list.
+
+The datasheet, doc/datasheet.md, describes the regulator as built: pins, operating conditions, modes, every row with its run, the trim before and after, the loop, the load step, the supply rejection and noise, the logic and the layout, with their curves.
 
 The core as drawn by layout/core.tcl, 168.4 by 122.8 um (`make layout`; the picture by `make layout-png`, layout/png.py):
 
@@ -70,6 +75,7 @@ The start-up plot is made by `make startup` (peakstep/plot.py, from the typical 
 | ibias | 1 uA bias current into the regulator | |
 | cal, eq, trim[4:0] | calibration controls from trim_sar, through ctrl's kit cells | |
 | cmp | comparator decision to trim_sar | |
+| clk, en, ready | trim_sar's 1 MHz clock, its enable and its sign that the loop is closed | |
 
 The vin limit keeps 11 mV of the pass gate's 24 mV margin over its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V. The vout limit holds the drop to the load under 0.5 mV at the 1 mA where the error after trim is judged, since the divider senses at the pin (doc/notes/pass.md).
 
@@ -92,11 +98,13 @@ On a fresh machine of the project's kind:
 | `make crossings` | runs each block's bench at the crossings of the ranges and writes doc/crossings.md |
 | `make loop-mc` | runs the loop and the quiescent current on 16 mismatch seeds at each corner and writes doc/mismatch.md |
 | `make spread` | runs the model's block runs on 200 seeds at each corner on the extracted core, eight at a time, and writes doc/spread.csv and doc/spread.png |
+| `make curves` | runs the step, loop, psrr and noise benches on the extracted core at the corners that the datasheet shows and draws doc/step.png, doc/loop.png and doc/psrr_noise.png |
+| `make flow` | takes trim_sar through the stock OpenROAD flow on sky130hd into build/flow and prints its slacks and violations |
 | `signoff sim signoff/ldo.toml logic` | runs the logic bench and the reset test in Verilator and Icarus and prints their failures and unknown outputs |
 | `make branches`, `make operating` | print every branch current and the loop's gm values at each corner, on the schematic only |
-| `bash .ci/run` | what CI runs: installs what it uses, builds the logic and the layout, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `bash .ci/run` | what CI runs: installs what it uses, builds the logic and the layout, runs `make test` and `signoff run` on each configuration in signoff/ (the flow among them), and prints signoff/pending |
 
-The tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic with the kit's device generators, KLayout's Python for the layout picture, GNU make and g++, Python 3 with pytest and matplotlib, the SKY130 PDK under PDK_ROOT and `signoff`.
+The tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic with the kit's device generators, KLayout and its Python for the layout picture, the stock OpenROAD flow under FLOW_HOME with Yosys, OpenROAD and KLayout, GNU make and g++, Python 3 with pytest and matplotlib, the SKY130 PDK under PDK_ROOT and `signoff`.
 
 ## Files
 
@@ -105,8 +113,9 @@ The tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic w
 | cells/ | one hand-written SPICE subcircuit a block, ldo.spice at the top; core.spice is the schematic of the drawn core |
 | layout/ | core.tcl, the Magic script that draws the core, and png.py, its picture |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
+| flow/ | the stock OpenROAD flow's design configuration for trim_sar (config.mk), its constraints (constraint.sdc), and the OpenROAD scripts that time the routed design and check its antennas |
 | benches/ | the sign-off decks (dac_range.sp for the core alone), the whole-circuit stimulus and d_cosim includes, the block benches, the logic bench and reset test (benches/logic/), and benches/schematic.toml for the runs on the schematic only |
-| peakstep/ | the trim model (model.py), its block runs (blockruns.py) and spread (spread.py), the logic bench's script (logic.py), measurement scripts of the other benches, the Butterworth sizing script, the plot and the generators of doc/crossings.md, doc/mismatch.md and doc/extraction_shift.md |
+| peakstep/ | the trim model (model.py), its block runs (blockruns.py) and spread (spread.py), the logic bench's script (logic.py), measurement scripts of the other benches, the flow bench (flow.py), the Butterworth sizing script, the start-up plot, the datasheet's curves (curves.py) and the generators of doc/crossings.md, doc/mismatch.md and doc/extraction_shift.md |
 | signoff/ | ldo.toml, core.toml (the drawn core alone), the copy of the locked limits, and the pending list |
-| doc/ | design notes, the review table, the crossings, mismatch, extraction and spread records, the layout picture, and notes on design failures |
+| doc/ | the datasheet, design notes, the review table, the crossings, mismatch, extraction and spread records, the layout picture, and notes on design failures |
 | tests/ | tests of the model and the measurement scripts, the logic smoke test and the logic bench's tests, with their cases, and the planted faults |

@@ -122,6 +122,8 @@ rtl/trim_sar.sv holds the search. Its all-zero state is the off state (cal high,
 
 The logic bench (`logic`, a command bench with no corners, peakstep/logic.py) runs benches/logic/trim_sar_bench.sv in Verilator and in Icarus against a comparator that follows the model's rule. Its 424 cases are four DACs (binary with 1.4 mV a unit, bit 4 1.4 times too large, bit 4 0.8 times too small, and every bit off by its own amount), each with trip points on every code boundary and 1 uV either side of it, and beyond both ends of the range. The expected codes come from the model's search. Every case resets the logic, searches with every output checked at every clock edge, stops the clock for 160 cycles at a point that moves from case to case, holds the code for 256 cycles while cmp toggles, drops en between edges at another moving point, and searches again. benches/logic/trim_sar_reset.sv holds en low over two clock edges and counts the outputs that are X or Z. In Icarus the outputs are X before the first clock edge, because en held low from time zero makes no falling edge, and known after it. Under Verilator the same test checks the off state at time zero and after reset. `signoff run signoff/ldo.toml` gives no failure and no unknown output, and the planted slip of fault_logic (bit 2's keep rule inverted) gives 4624 failures.
 
+The kit's stock OpenROAD flow takes trim_sar to a routed block on sky130_fd_sc_hd (flow/config.mk). The constraints (flow/constraint.sdc) set the clock at 1 MHz with a 5 % derate, drive cmp from ctrl's nand2_1 with 0.04 to 0.16 ns of input delay, and load each output with the inputs of ctrl's buffer and inverter pair and 0.05 to 0.35 ns of output delay, the delays of those cells into their switch gates in the kit's fast and slow Liberty. The flow repairs both Liberty corners (CORNERS = slow fast, with 0.1 ns of hold margin), at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, which are the slowest and fastest libraries within the supply and temperature ranges. The flow bench (peakstep/flow.py) then times the routed design with its extracted parasitics in one OpenROAD session a corner, so that no latency mixes the corners, counts the violations that detailed routing left, and runs the antenna check on the routed design. en is timed as an input of the clock's domain although it is released through the synchronizer, which only tightens the bound. `signoff run signoff/ldo.toml` gives a setup slack of 996.134 ns at the slow corner and 998.943 ns at the fast one, a hold slack of 0.255 and 0.127 ns, and no DRC or antenna violation. The block is 58.9 by 58.9 um, 141 cells of which 20 are flip-flops (6_report.json and synth_stat.txt of `make flow`). The flow took 1 min 35 s of wall time on 8 cores in `make flow`.
+
 ## Crossings
 
 Each block's shortest bench is run at the crossings of the ranges by `make crossings`, which writes doc/crossings.md: slow_cold, ff at 1.65 V and 85 C, ss devices with low res and cap, and ff devices at 1.95 V and 85 C with high res and cap. Every block meets its design bounds there except MF2's step current, which stays in signoff/pending (doc/notes/mf2_step_current.md). The loop keeps at least 74 degrees at 100 uA and 10 mA at every crossing. Three findings of these runs are not misses:
@@ -166,4 +168,4 @@ Shift of the rows from the schematic to the extracted core (doc/extraction_shift
 
 ## Run time
 
-One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and for the planted faults reruns the phase margin row and the function row at every corner and the logic bench once. The model bench adds 16 runs of one start-up and two block runs each. Its calibration run, two sweeps at each of six codes and about 2,500 operating points in all, is the longest part: the whole bench took 55 s for typical seed 1 on an idle machine, timed by hand with `time`. `bash .ci/run` on a clean clone took 5 min 15 s of wall time on 8 cores, against an aim of 30 minutes: it draws the core (`make layout`), runs the 115 tests in 34 s, signs off signoff/core.toml (drc 7.4 s, lvs 2.3 s, extraction 2.3 s, the DAC's range 28 s and its layout fault 2.6 s) and signoff/ldo.toml on the extracted core (rows 218 s, the three planted faults 18 s), from the report.json files of that run. `make spread`, outside CI, took about 73 minutes on 8 cores for its 600 seeds and the two-seed base run.
+One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and for the planted faults reruns the phase margin row and the function row at every corner and the logic bench once. The model bench adds 16 runs of one start-up and two block runs each. Its calibration run, two sweeps at each of six codes and about 2,500 operating points in all, is the longest part: the whole bench took 55 s for typical seed 1 on an idle machine, timed with `time`. `bash .ci/run` on a clean clone took 5 min 15 s of wall time on 8 cores, against an aim of 30 minutes: it draws the core (`make layout`), runs the 115 tests in 34 s, signs off signoff/core.toml (drc 7.4 s, lvs 2.3 s, extraction 2.3 s, the DAC's range 28 s and its layout fault 2.6 s) and signoff/ldo.toml on the extracted core (rows 218 s, the three planted faults 18 s), from the report.json files of that run. `make spread`, outside CI, took about 73 minutes on 8 cores for its 600 seeds and the two-seed base run.

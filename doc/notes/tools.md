@@ -21,3 +21,6 @@
 | Magic's MIM generator | with nx and ny above 1 it joins the units of each column (top plates on metal4 between the rows, bottom plates through a metal4 strip over their edge) but not the columns | each column's plates drop to the channel's tracks, which join the columns |
 | Magic | `writeall` also tries to write the empty cell (UNNAMED) that it starts with, and complains | layout/core.tcl deletes that cell first |
 | signoff | the figures of a run on the extracted core are labelled 'schematic' in spec/values.csv and in the summary lines of `signoff sim` | listed in signoff/pending; `make shift` tells the runs apart by the decks, which name the core's source |
+| OpenROAD 26Q2 | report_worst_slack takes no corner; with several corners in one session it reports only the worst over them | flow/timing.tcl loads one Liberty a session, and the flow bench runs it once for each corner |
+| sky130_fd_sc_hd | at 1.60 V the ss library at -40 C is slower than the one at 100 C (setup slack 996.15 against 996.68 ns on the first routed trim_sar), and at 1.95 V the ff library at -40 C gives the lower hold slack (0.209 against 0.222 ns) | the flow's corners are ss at -40 C, 1.60 V and ff at -40 C, 1.95 V |
+| ORFS | detailed routing leaves 5_route_drc.rpt empty when no violation is left | the flow bench counts its entries and requires the same count in the route step's metrics |

@@ -1,0 +1,206 @@
+# peakstep-ldo datasheet
+
+peakstep-ldo is a capacitor-less low-dropout regulator on the SKY130 1.8 V devices. It delivers 1.2 V to the readout logic of an image sensor, which has 20 to 100 pF of its own and no pin for an output capacitor, draws 100 uA idle and 10 mA in bursts, and shares a 1.65 to 1.95 V supply with the pixel array. At enable the regulator trims the offset of its error amplifier with a 5-bit successive-approximation search, holds the code and closes the loop. The supply current less load is 8.5 uA.
+
+A two-stage error amplifier drives a PMOS pass device, so the loop has three gain stages. Two Miller capacitors nest around them, C1 from vout to the first-stage output n1 and C2 from vout to the pass gate pg. A class-AB stage, MF2, drives pg from n1 in parallel with the class-A second stage, and since neither of its currents is limited by its bias it slews pg through a load step.
+
+```
+  vref ──┬──────────────────────── inn ─┐
+         └─ TG (cal) ─────────┐         ├─ ea1 ◄── trimdac ◄── trim[4:0], cal (half unit)
+  vout ─ divider ─ fb ─ TG ───┴── inp ──┘   │ n1        (eq shorts n1 to ta)
+   │                                        │
+   ├─ C1 ─ TG ──────────────────────────────┤
+   │                                        ├─ ea2 (class A) ── g2 ── TG ──┐
+   │                                        └─ mf2 (class AB) ─────────────┴── pg ── pass ── vout
+   └─ C2 ─────────────────────────────────────────────────────────────────────── pg
+
+  g2 ── nand2 (cal) ── cmp ──► trim_sar ──► trim[4:0], cal, eq, ready
+```
+
+## Pins
+
+| pin | direction | function | wiring limit |
+|---|---|---|---|
+| vin | supply | 1.65 to 1.95 V, shared with the pixel array | under 1 ohm from the supply to the pass device |
+| vss | ground | carries only the idle current | |
+| vout | output | 1.2 V, up to 10 mA, into 20 to 100 pF | under 0.5 ohm from the pin to the load |
+| vref | input | 0.6 V reference, driven through 10 kohm in every bench | |
+| ibias | input | 1 uA bias current into the regulator | |
+| clk | input | 1 MHz calibration clock of trim_sar, which may stop once ready is high | |
+| en | input | enable of trim_sar, active high; low returns it to the off state | |
+| ready | output | high once the loop is closed with the trimmed code | |
+| cal, eq, trim[4:0] | internal | calibration controls from trim_sar, through ctrl's kit cells | |
+| cmp | internal | comparator decision from ctrl's nand2 to trim_sar | |
+
+The vin limit keeps 11 mV of the 24 mV that pg has above its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V (benches/blocks/pass.sp). The vout limit keeps the drop to the load under 0.5 mV at the 1 mA at which the error after trim is judged, because the divider senses at the pin.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply vin | 1.65 to 1.95 V |
+| temperature | -40 to 85 C |
+| load current | 100 uA to 10 mA, and down to the minimum load of the Light load section |
+| load capacitance | 20 to 100 pF, no external capacitor |
+| load step | 100 uA to 10 mA and back, edges of 500 ns |
+| reference | 0.6 V |
+| bias current | 1 uA |
+| calibration clock | 1 MHz |
+
+Every figure of this datasheet is taken at one of three corners, which bound these ranges:
+
+| corner | process | supply (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.8 | 27 | nominal |
+| slow_cold | ss | 1.65 | -40 | high |
+| fast_hot | ff | 1.95 | 85 | low |
+
+## Operation
+
+| mode | en | cal | pg | amplifier input | C1 | MF2 | trim_sar |
+|---|---|---|---|---|---|---|---|
+| off | low | high | pulled to vin | vref | open | off | reset, code 10000 |
+| calibrate | high | high | pulled to vin | vref | open | off | searches MSB first, eight clocks a bit, eq high for the first |
+| regulate | high | low | driven by ea2 and MF2 | fb | closed | on | code held, ready eight clocks after cal falls |
+
+In calibration both inputs of the first stage sit at vref and the second stage runs as a comparator whose output g2 reaches trim_sar through a nand2 gated by cal. A half unit of the trim DAC is switched in during calibration, so the search rounds rather than truncates. Each bit starts with n1 shorted to ta for one clock, so no decision depends on the previous one. vout stays at 0 V until the loop closes, about 42 us after en rises, and is within 1 % of its final value 46.4 us after en at worst. A stopped clock freezes the search, so an interrupted calibration never closes the loop with a partial code.
+
+![start-up at typical: vout, cal, ready and the trim code](startup.png)
+
+The start-up at typical with nominal devices, from `make startup` (peakstep/plot.py): the search visits codes 24, 20, 18 and 17 and ends at 16, and vout settles 2.0 mV above 1.200 V.
+
+## Electrical characteristics
+
+Every figure in this table is the worst over the corners, load points and mismatch seeds that its row names, from `signoff run signoff/ldo.toml` unless the run column says otherwise. In the netlist column, extracted core means the core (error amplifier, C1 and C2, MF2, the trim DAC and the core's switches) extracted from its layout, with the bias mirror, pass device, divider and ctrl's kit cells on their schematics; model means the Python model on block runs of the extracted core. The specification's rows come first, then the rows of the project's own, then the stretch rows, which gate nothing.
+
+| row | figure | limit | worst | where | netlist | run |
+|---|---|---|---|---|---|---|
+| function_typical | error after trim, nominal devices, 1 mA | 10 mV | 2.03 mV | typical | extracted core | signoff run |
+| function | error after trim, nominal devices, 1 mA | 10 mV | 2.48 mV | fast_hot | extracted core | signoff run |
+| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 4.18 mV | typical sample 8 | extracted core | signoff run |
+| trim_error | error after trim, three seeds, 1 mA | 10 mV | 2.37 mV | slow_cold sample 3 | extracted core | signoff run |
+| startup | enable to vout within 1 % | 100 us | 46.4 us | slow_cold | extracted core | signoff run |
+| phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 70.7 deg | slow_cold, 100 uA, 100 pF | extracted core | signoff run |
+| undershoot | undershoot over both edges | 300 mV | 271 mV | fast_hot, 100 pF | extracted core | signoff run |
+| overshoot | overshoot over both edges | 300 mV | 193 mV | fast_hot, 20 pF | extracted core | signoff run |
+| recovery_heavy | recovery to 1 % after the heavy edge | 5 us | 1.50 us | slow_cold, 20 pF | extracted core | signoff run |
+| recovery_light | recovery to 1 % after the light edge | 5 us | 2.39 us | fast_hot, 100 pF | extracted core | signoff run |
+| dropout | shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C | extracted core | signoff run |
+| quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 8.47 uA | typical | extracted core | signoff run |
+| model_code_typical | model against transistors, trim code, ten seeds | 1 LSB | 0 LSB | every seed | model, extracted core | signoff run |
+| model_code | model against transistors, trim code, three seeds | 1 LSB | 0 LSB | every seed | model, extracted core | signoff run |
+| model_error_typical | model against transistors, error after trim, ten seeds | 1.5 mV | 0.54 mV | typical sample 10 | model, extracted core | signoff run |
+| model_error | model against transistors, error after trim, three seeds | 1.5 mV | 0.50 mV | slow_cold sample 2 | model, extracted core | signoff run |
+| logic_bench | failures of the logic bench, Verilator and Icarus | 0 | 0 | | RTL | signoff run |
+| logic_reset | outputs unknown after reset, Icarus | 0 | 0 | | RTL | signoff run |
+| flow_setup_slow | worst setup slack, slow Liberty, 5 % derate | 0 ns | 996.134 ns | ss, -40 C, 1.60 V | routed trim_sar | signoff run |
+| flow_hold_slow | worst hold slack, slow Liberty, 5 % derate | 0 ns | 0.255 ns | ss, -40 C, 1.60 V | routed trim_sar | signoff run |
+| flow_setup_fast | worst setup slack, fast Liberty, 5 % derate | 0 ns | 998.943 ns | ff, -40 C, 1.95 V | routed trim_sar | signoff run |
+| flow_hold_fast | worst hold slack, fast Liberty, 5 % derate | 0 ns | 0.127 ns | ff, -40 C, 1.95 V | routed trim_sar | signoff run |
+| flow_drc | violations left after detailed routing | 0 | 0 | | routed trim_sar | signoff run |
+| flow_antenna | antenna violations | 0 | 0 | | routed trim_sar | signoff run |
+| dac_range | trim DAC's range at the input, either side | 15 mV | 17.0 mV | slow_cold | extracted core alone | signoff run signoff/core.toml |
+| phase_margin_light | phase margin at 70 uA, 20 and 100 pF | 45 deg | 70.0 deg | fast_hot, 100 pF | extracted core | signoff run |
+| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 5.01 mV | typical sample 8 | extracted core | signoff run |
+| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 4.38 mV | fast_hot sample 3 | extracted core | signoff run |
+| psrr (stretch, missed) | supply rejection at 100 kHz, 10 mA | 26 dB | 21.2 dB | slow_cold, 100 pF | extracted core | signoff run |
+| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 160 uVrms | fast_hot, 100 pF | extracted core | signoff run |
+
+The error rows hold |vout - 1.200 V| at 1 mA after the whole circuit has started up with its logic in ngspice through d_cosim. The seeds are fixed mismatch draws, the same for every run. The slow and fast Liberty of the flow rows are the kit's sky130_fd_sc_hd libraries at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, the slowest and fastest within the supply and temperature ranges. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. The rows of the project's own were added by its design reviews: the margin below the specified minimum load, the drift of a held code over temperature, and the DAC's range on the drawn core alone.
+
+## Trim
+
+One output LSB is about 2.7 mV at typical (two DAC units of 12.1 nA over gm1 of 18.2 uS, doubled by the divider). The DAC spans 17.0 mV either side at the input at slow_cold, where it is smallest, against the specification's 15 mV. The divider's mismatch is not trimmed and stays in the error after trim, with the rounding residual, the comparator's trip offset and the shift from calibration to regulation.
+
+The model (peakstep/model.py) predicts each seed's code and its error before and after trim from five quantities that block runs measure on the extracted core: the comparator's trip point, the five bit weights, the offset in regulation at 1 mA and the divider ratio. On the sixteen seeds of the sign-off run it finds the transistors' code on every seed and their error within 0.54 mV. `make spread` runs it on 200 seeds at each corner (doc/spread.csv). The error before trim is that of code 10000.
+
+| corner | before trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, transistors: worst (mV), signoff run | codes, model |
+|---|---|---|---|---|
+| typical | 5.42 / 3.98 / 16.47 | 1.41 / 1.06 / 4.46 | 4.18 (ten seeds) | 10 to 23 |
+| slow_cold | 5.51 / 4.03 / 17.07 | 1.03 / 0.84 / 4.39 | 2.37 (three seeds) | 9 to 25 |
+| fast_hot | 5.37 / 3.92 / 16.69 | 1.89 / 1.22 / 5.38 | 2.01 (three seeds) | 11 to 22 |
+
+![trim codes and errors over 200 seeds a corner](spread.png)
+
+The codes found by the model over 200 seeds a corner (left) and the share of seeds within each error before trim (dashed) and after it (solid), from `make spread`.
+
+## Loop
+
+The compensation follows the third-order Butterworth placement of nested Miller compensation from "Low-Power, High-Transient Response Capacitors-Less Low-Dropout Regulator" (Li, Ma and Teng), Section 2, equation 4, with MF2 and ea2 together as the second stage, gm2e = gm2 + gmf2. The hand values are those of `python3 -m peakstep.butterworth` at 100 uA and 100 pF at slow_cold, with the gm values of the operating bench on the schematic (`make operating`). The simulated values are from the loop bench (Tian's method at fb) on the extracted core, `make curves`.
+
+| quantity | hand | drawn or simulated |
+|---|---|---|
+| gm1 | 19.7 uS | |
+| gm2 | 4.9 uS | |
+| gmf2, more than gm2 | 17.5 uS | |
+| gm3 at 100 uA | 2.02 mS | |
+| GBW, (gm3 - gm2e) / 4 CL | 795 kHz | crossover 333 kHz at 100 uA, 319 kHz at 10 mA |
+| C1, beta gm1 / GBW | 1.97 pF | 3.93 pF drawn |
+| C2, gm2e gm3 / 2 GBW (gm3 - gm2e) | 2.27 pF | 2.11 pF drawn, 2.19 pF with the pass device's Cgd |
+| phase margin | about 60 deg | 70.7 deg at 100 uA, 70.9 deg at 10 mA |
+
+C1 is drawn at twice its placed value, which moves the output pole of the lightest loads above the crossover at fast_hot, where gm3 is lowest for a given current (Light load). The crossover falls with it to about 0.35 MHz at every corner:
+
+| corner | crossover at 100 uA / 10 mA, 100 pF (kHz) | phase margin at 100 uA / 10 mA, 100 pF (deg) |
+|---|---|---|
+| typical | 351 / 333 | 70.9 / 71.7 |
+| slow_cold | 333 / 319 | 70.7 / 70.9 |
+| fast_hot | 385 / 361 | 71.0 / 72.3 |
+
+![loop gain and phase at slow_cold, 100 pF](loop.png)
+
+The loop gain and phase at slow_cold with 100 pF, the corner of the lowest margin in the phase_margin row, from `make curves`.
+
+## Light load
+
+Below 100 uA the output pole gm3/CL falls with the pass current while the crossover stays, so the margin is lowest at the lightest load. `make light-load` sweeps the loop bench on the extracted core from no load to 100 uA (0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA) and prints the lowest load from which every heavier load of the sweep keeps 45 degrees:
+
+| corner | 20 pF | 100 pF |
+|---|---|---|
+| typical | 5 uA | 25 uA |
+| slow_cold | 5 uA | 20 uA |
+| fast_hot | 5 uA | 30 uA |
+
+The regulator therefore has a minimum load of 30 uA with 100 pF and 5 uA with 20 pF. Under it the margin turns negative within a few microamperes and the loop oscillates. The phase_margin_light row holds 45 degrees at 70 uA, with 70.0 degrees at worst.
+
+## Load step
+
+![load step at fast_hot, 20 and 100 pF](step.png)
+
+Both edges of the load step at fast_hot, the corner of the largest undershoot and overshoot, from `make curves`. On the heavy edge vout dips by 249 mV with 20 pF and by 271 mV with 100 pF, the worst of the undershoot row, and is back within 1 % after 1.4 us. On the light edge it rises by 193 mV with 20 pF, the worst of the overshoot row, and by 156 mV with 100 pF, where the loop then rings once, dips 260 mV under the settled value and recovers after 2.4 us. The step rows keep 29 mV and 107 mV of their 300 mV limits.
+
+## Supply rejection and noise
+
+![supply rejection and output noise at each corner, 100 pF](psrr_noise.png)
+
+The supply rejection at 10 mA and the output noise density at 1 mA, both with 100 pF, at each corner, from `make curves`. The rejection at 100 kHz is 21.2 dB at slow_cold, under the 26 dB of the stretch row, because the loop gain at 100 kHz follows C1: the psrr bench at slow_cold gave 27.1 dB with C1 at its placed 1.97 pF and 20.9 dB at 3.93 pF on the schematic. The noise from 100 Hz to 1 MHz is 160 uVrms at fast_hot, an estimate from .noise.
+
+## Calibration logic
+
+trim_sar (rtl/trim_sar.sv) is synthesisable SystemVerilog. Its all-zero register state is the off state, cal high and code 10000. It runs in the regulator's supply domain and reaches the analog blocks through ctrl's kit cells.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 1 MHz calibration clock |
+| en | in | asynchronous reset, active low, released through two flops |
+| cmp | in | comparator decision from ctrl's nand2, high when the code is too high |
+| trim[4:0] | out | trim code, 10000 in the off state |
+| cal | out | high in the off state and during the search |
+| eq | out | high for the first clock of each bit |
+| ready | out | high eight clocks after cal falls |
+
+The logic bench runs 424 cases in Verilator and Icarus against a comparator that follows the model's rule, with no failure, and the reset test finds no unknown output. The kit's stock OpenROAD flow takes trim_sar to a routed block on sky130_fd_sc_hd (flow/config.mk, `make flow`), with the clock at 1 MHz, cmp driven by ctrl's nand2_1 and each output loaded by ctrl's buffer and inverter pair (flow/constraint.sdc). The flow bench then times the routed design with the extracted parasitics at one Liberty corner a session, with a 5 % derate: the hold slack is 0.127 ns at the fast corner and 0.255 ns at the slow one, and detailed routing leaves no DRC or antenna violation. The routed block is 58.9 by 58.9 um with 141 cells, 20 of them flip-flops (6_report.json and synth_stat.txt of `make flow`).
+
+## Layout
+
+![the core's layout](core_layout.png)
+
+The core is drawn by layout/core.tcl in Magic from the kit's device generators, 168.4 by 122.8 um (20,695 um2, core.area_um2 of `signoff run signoff/core.toml`). It passes KLayout's and Magic's design rules and matches its schematic in LVS. The input pair is common-centroid (A B B A between dummies, in an ntap ring), ea1's load units and their replicas in ea2 and MF2 share one row between dummies, and the trim DAC's units stand in one row with every bit's centroid within one unit of the middle. C1 and C2 are 2 x 2 arrays of MIM units. The bias mirror, the pass device and the divider are not drawn.
+
+## Limitations
+
+- The regulator has a minimum load of 30 uA with 100 pF (Light load). A load that falls below it, such as a clock-gated readout domain, leaves the loop unstable.
+- The supply rejection at 100 kHz is 21.2 dB, under the stretch row's 26 dB.
+- MF2 delivers 10.3 uA into pg and 6.1 uA out of it for a rail step of n1 at slow_cold (`make crossings`), under the 50 uA that the first plan asked of it. The step rows are met with it.
+- The kit's netlists of sky130_fd_sc_hd give no junction areas, so ctrl's cells are simulated without them.
+- In signoff's configuration of the regulator, the figures of the extracted core are labelled 'schematic' in its tables; `make shift` checks which netlist each run's decks read (doc/extraction_shift.md).
