@@ -67,11 +67,11 @@ In calibration both inputs of the first stage sit at vref and the second stage r
 
 ![start-up at typical: vout, cal, ready and the trim code](startup.png)
 
-The start-up at typical with nominal devices, from `make startup` (peakstep/plot.py): the search visits codes 24, 20, 18 and 17 and ends at 16, and vout settles 2.0 mV above 1.200 V.
+The start-up at typical with nominal devices, from `make startup` (peakstep/plot.py). The search tries codes 24, 20, 18 and 17, ends at 16, and vout settles 2.0 mV above 1.200 V.
 
 ## Electrical characteristics
 
-Every figure in this table is the worst over the corners, load points and mismatch seeds that its row names, from `signoff run signoff/ldo.toml` unless the run column says otherwise. In the netlist column, extracted core means the core (error amplifier, C1 and C2, MF2, the trim DAC and the core's switches) extracted from its layout, with the bias mirror, pass device, divider and ctrl's kit cells on their schematics; model means the Python model on block runs of the extracted core. The specification's rows come first, then the rows of the project's own, then the stretch rows, which gate nothing.
+Every figure in this table is the worst over the corners, load points and mismatch seeds that its row names, from `signoff run signoff/ldo.toml` unless the run column says otherwise. In the netlist column, extracted core means the core (error amplifier, C1 and C2, MF2, the trim DAC and the core's switches) extracted from its layout, with the bias mirror, pass device, divider and ctrl's kit cells on their schematics. Model means the Python model on block runs of the extracted core. The specification's rows come first, then the rows of the project's own, then the stretch rows, which gate nothing.
 
 | row | figure | limit | worst | where | netlist | run |
 |---|---|---|---|---|---|---|
@@ -173,7 +173,7 @@ Both edges of the load step at fast_hot, the corner of the largest undershoot an
 
 ![supply rejection and output noise at each corner, 100 pF](psrr_noise.png)
 
-The supply rejection at 10 mA and the output noise density at 1 mA, both with 100 pF, at each corner, from `make curves`. The rejection at 100 kHz is 21.2 dB at slow_cold, under the 26 dB of the stretch row, because the loop gain at 100 kHz follows C1: the psrr bench at slow_cold gave 27.1 dB with C1 at its placed 1.97 pF and 20.9 dB at 3.93 pF on the schematic. The noise from 100 Hz to 1 MHz is 160 uVrms at fast_hot, an estimate from .noise.
+The supply rejection at 10 mA and the output noise density at 1 mA, both with 100 pF, at each corner, from `make curves`. The rejection at 100 kHz is 21.2 dB at slow_cold, under the 26 dB of the stretch row, because the loop gain at 100 kHz follows C1. On the schematic the psrr bench at slow_cold gave 27.1 dB with C1 at its placed 1.97 pF and 20.9 dB at 3.93 pF. The noise from 100 Hz to 1 MHz is 160 uVrms at fast_hot, an estimate from .noise.
 
 ## Calibration logic
 
@@ -189,7 +189,7 @@ trim_sar (rtl/trim_sar.sv) is synthesisable SystemVerilog. Its all-zero register
 | eq | out | high for the first clock of each bit |
 | ready | out | high eight clocks after cal falls |
 
-The logic bench runs 424 cases in Verilator and Icarus against a comparator that follows the model's rule, with no failure, and the reset test finds no unknown output. The kit's stock OpenROAD flow takes trim_sar to a routed block on sky130_fd_sc_hd (flow/config.mk, `make flow`), with the clock at 1 MHz, cmp driven by ctrl's nand2_1 and each output loaded by ctrl's buffer and inverter pair (flow/constraint.sdc). The flow bench then times the routed design with the extracted parasitics at one Liberty corner a session, with a 5 % derate: the hold slack is 0.127 ns at the fast corner and 0.255 ns at the slow one, and detailed routing leaves no DRC or antenna violation. The routed block is 58.9 by 58.9 um with 141 cells, 20 of them flip-flops (6_report.json and synth_stat.txt of `make flow`).
+The logic bench runs 424 cases in Verilator and Icarus against a comparator that follows the model's rule, with no failure, and the reset test finds no unknown output. The kit's stock OpenROAD flow takes trim_sar to a routed block on sky130_fd_sc_hd (flow/config.mk, `make flow`), with the clock at 1 MHz, cmp driven by ctrl's nand2_1 and each output loaded by ctrl's buffer and inverter pair (flow/constraint.sdc). The flow bench then times the routed design with the extracted parasitics at one Liberty corner a session, with a 5 % derate. The hold slack is 0.127 ns at the fast corner and 0.255 ns at the slow one, and detailed routing leaves no DRC or antenna violation. The routed block is 58.9 by 58.9 um with 141 cells, 20 of them flip-flops (6_report.json and synth_stat.txt of `make flow`).
 
 ## Layout
 
@@ -203,4 +203,4 @@ The core is drawn by layout/core.tcl in Magic from the kit's device generators, 
 - The supply rejection at 100 kHz is 21.2 dB, under the stretch row's 26 dB.
 - MF2 delivers 10.3 uA into pg and 6.1 uA out of it for a rail step of n1 at slow_cold (`make crossings`), under the 50 uA that the first plan asked of it. The step rows are met with it.
 - The kit's netlists of sky130_fd_sc_hd give no junction areas, so ctrl's cells are simulated without them.
-- In signoff's configuration of the regulator, the figures of the extracted core are labelled 'schematic' in its tables; `make shift` checks which netlist each run's decks read (doc/extraction_shift.md).
+- In signoff's configuration of the regulator, the figures of the extracted core are labelled 'schematic' in its tables, and `make shift` checks which netlist each run's decks read (doc/extraction_shift.md).
