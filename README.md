@@ -23,9 +23,9 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with 
 
 | figure | limit | worst | where | netlist |
 |---|---|---|---|---|
-| error after trim, nominal devices | 10 mV | 2.48 mV | fast_hot | extracted core |
+| error after trim, nominal devices | 10 mV | 2.49 mV | fast_hot | extracted core |
 | error after trim, ten seeds at typical | 10 mV | 4.18 mV | typical sample 8 | extracted core |
-| error after trim, three seeds at each other corner | 10 mV | 2.37 mV | slow_cold sample 3 | extracted core |
+| error after trim, three seeds at each other corner | 10 mV | 2.38 mV | slow_cold sample 3 | extracted core |
 | error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.01 mV | typical sample 8 | extracted core |
 | error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 4.38 mV | fast_hot sample 3 | extracted core |
 | enable to trimmed output within 1 % | 100 us | 46.4 us | slow_cold | extracted core |

@@ -76,9 +76,9 @@ Every figure in this table is the worst over the corners, load points and mismat
 | row | figure | limit | worst | where | netlist | run |
 |---|---|---|---|---|---|---|
 | function_typical | error after trim, nominal devices, 1 mA | 10 mV | 2.03 mV | typical | extracted core | signoff run |
-| function | error after trim, nominal devices, 1 mA | 10 mV | 2.48 mV | fast_hot | extracted core | signoff run |
+| function | error after trim, nominal devices, 1 mA | 10 mV | 2.49 mV | fast_hot | extracted core | signoff run |
 | trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 4.18 mV | typical sample 8 | extracted core | signoff run |
-| trim_error | error after trim, three seeds, 1 mA | 10 mV | 2.37 mV | slow_cold sample 3 | extracted core | signoff run |
+| trim_error | error after trim, three seeds, 1 mA | 10 mV | 2.38 mV | slow_cold sample 3 | extracted core | signoff run |
 | startup | enable to vout within 1 % | 100 us | 46.4 us | slow_cold | extracted core | signoff run |
 | phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 70.7 deg | slow_cold, 100 uA, 100 pF | extracted core | signoff run |
 | undershoot | undershoot over both edges | 300 mV | 271 mV | fast_hot, 100 pF | extracted core | signoff run |
@@ -117,7 +117,7 @@ The model (peakstep/model.py) predicts each seed's code and its error before and
 | corner | before trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, transistors: worst (mV), signoff run | codes, model |
 |---|---|---|---|---|
 | typical | 5.42 / 3.98 / 16.47 | 1.41 / 1.06 / 4.46 | 4.18 (ten seeds) | 10 to 23 |
-| slow_cold | 5.51 / 4.03 / 17.07 | 1.03 / 0.84 / 4.39 | 2.37 (three seeds) | 9 to 25 |
+| slow_cold | 5.51 / 4.03 / 17.07 | 1.03 / 0.84 / 4.39 | 2.38 (three seeds) | 9 to 25 |
 | fast_hot | 5.37 / 3.92 / 16.69 | 1.89 / 1.22 / 5.38 | 2.01 (three seeds) | 11 to 22 |
 
 ![trim codes and errors over 200 seeds a corner](spread.png)
