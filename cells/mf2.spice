@@ -13,7 +13,7 @@ XMpo2 pg push vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 p
 * stack at slow_cold and does not fit under 1.65 V. The tie to qr is a weak-inversion mos whose
 * gate drive comes from a bias current, because a leakage pseudo-resistor lost to gmin and to
 * junction leakage and moved by decades over temperature.
-XCb q cbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, twenty times the gate at q
+XCb q cbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, five times the four gates at q
 
 * cb follows n1 in regulation and ta in calibration
 * n1 sits at a rail through calibration, so a plate left on n1 would come back with q far from qr and
@@ -22,17 +22,40 @@ XMcnn cbn cal_b n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 XMcnp cbn cal n1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMctn cbn cal ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMctp cbn cal_b ta vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMq pull q vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the replica, 0.25 uA idle
+XMq1 pull q vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units copying the replica's four, 0.25 uA idle and 8 uA on a fall of n1
+XMq2 pull q vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq3 pull q vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq4 pull q vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnd pull pull vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMno1 pg pull vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two copies, 0.5 uA idle
 XMno2 pg pull vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica level for q
-XMqr qr qr vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMqr1 qr qr vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMqr2 qr qr vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMqr3 qr qr vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMqr4 qr qr vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMqs qr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA from nb
 XMqb q tie qr vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 210 MOhm at typical, a corner near 4 kHz with cb
 XMqd tie tie qr vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the tie's gate drive from its current
 XMqi tie nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 28 nA
+
+* supply cancellation of the pull path
+* Above the tie's corner q follows n1 and not vin, so supply ripple reaches the gate drive of XMq in full
+* and the pull pair takes it out of pg. Two copies of XMq, with a gate held to vss by its own capacitor, put
+* the same ripple back into pg, and two sinks from nb take their idle current.
+XMcancel1 pg quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two copies of the four XMq units, one for each pull copy
+XMcancel2 pg quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcancel3 pg quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcancel4 pg quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcancel5 pg quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcancel6 pg quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcancel7 pg quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcancel8 pg quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink1 pg nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorter than an nb unit to carry what a copy carries at 100 uA
+XMsink2 pg nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCquiet vss quiet sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as cb, so quiet and q take the same small share of vin
+XMquiet quiet tie qr vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the tie, the same corner as q
 
 * held off in calibration, q reset to its rest level
 * The foot switch opens the replica, because n1 sits near vin for half the decisions and XMsp alone

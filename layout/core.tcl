@@ -9,7 +9,7 @@
 #   channel P   metal3 tracks for the pmos row
 #   pmos row    the input pair ABBA with dummies, in its own ntap ring, then the other pmos, in one nwell
 #   channel C   metal3 tracks for the capacitors
-#   capacitors  C1 and C2 as 2 x 2 arrays of MIM units, and mf2's coupling capacitor
+#   capacitors  C1 and C2 as 2 x 2 arrays of MIM units, and mf2's coupling and quiet capacitors
 # The DAC stands right of the rows: its units, diodes and dummies in one row stacked along y, in a ptap
 # ring, with their drains on metal2 lines that drop into channel N.
 # The spine, left of the rows, carries on metal2 every net that more than one channel holds.
@@ -316,10 +316,10 @@ set pl sky130_fd_pr__pfet_01v8_lvt
 # tracks of each channel, top down
 set NETS(N) {vss mid n1 ta push foot pull pg g2 nb qr ref tie eq cbn cal_b cal fb inp vref n1c
              dref sh s0 s1 s2 s3 s4 trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4}
-set NETS(P) {vin tail pb ta inp vref n1 mid g2 push pg pull q qr tie ref dref eq_b cbn cal cal_b fb n1c}
-set NETS(C) {vout cbn n1c pg q}
+set NETS(P) {vin tail pb ta inp vref n1 mid g2 push pg pull q qr tie quiet ref dref eq_b cbn cal cal_b fb n1c}
+set NETS(C) {vout cbn n1c pg q quiet vss}
 # nets that more than one channel holds, on the spine from x = 1 um
-set SPINE {ta inp vref n1 mid g2 push pg pull qr tie ref dref cbn cal cal_b fb n1c q}
+set SPINE {ta inp vref n1 mid g2 push pg pull qr tie ref dref cbn cal cal_b fb n1c q quiet vss}
 set x0 [expr {1.0 + 0.7 * [llength $SPINE] + 2.0}]
 
 # channel N at the bottom
@@ -346,6 +346,8 @@ lassign [row N $x0 $yb [list \
     [list Xnd  $nl 1 2 pull pull vss] \
     [list Xno1 $nl 1 2 pg pull vss] \
     [list Xno2 $nl 1 2 pg pull vss] \
+    [list Xsink1 $nf 1 3.2 pg nb vss] \
+    [list Xsink2 $nf 1 3.2 pg nb vss] \
     [list Xsk  $nf 1 4 g2 nb vss] \
     [list Xqs  $nf 1 4 qr nb vss] \
     [list Xr   $nf 1 4 ref nb vss] \
@@ -398,10 +400,25 @@ lassign [row P $x0 $yb [list \
     [list Xfpd $pl 2 1 push push vin] \
     [list Xfpo1 $pl 2 1 pg push vin] \
     [list Xfpo2 $pl 2 1 pg push vin] \
-    [list Xq   $pl 1 1 pull q vin] \
-    [list Xqr  $pl 1 1 qr qr vin] \
+    [list Xq1  $pl 1 1 pull q vin] \
+    [list Xq2  $pl 1 1 pull q vin] \
+    [list Xq3  $pl 1 1 pull q vin] \
+    [list Xq4  $pl 1 1 pull q vin] \
+    [list Xqr1 $pl 1 1 qr qr vin] \
+    [list Xqr2 $pl 1 1 qr qr vin] \
+    [list Xqr3 $pl 1 1 qr qr vin] \
+    [list Xqr4 $pl 1 1 qr qr vin] \
     [list Xqd  $pl 4 1 tie tie qr] \
     [list Xqb  $pl 0.42 20 q tie qr] \
+    [list Xquiet $pl 0.42 20 quiet tie qr] \
+    [list Xcancel1 $pl 1 1 pg quiet vin] \
+    [list Xcancel2 $pl 1 1 pg quiet vin] \
+    [list Xcancel3 $pl 1 1 pg quiet vin] \
+    [list Xcancel4 $pl 1 1 pg quiet vin] \
+    [list Xcancel5 $pl 1 1 pg quiet vin] \
+    [list Xcancel6 $pl 1 1 pg quiet vin] \
+    [list Xcancel7 $pl 1 1 pg quiet vin] \
+    [list Xcancel8 $pl 1 1 pg quiet vin] \
     [list Xrp1 $pf 2 4 ref ref vin] \
     [list Xrp2 $pf 2 4 ref ref vin] \
     [list Xrc  $pf 2 4 dref ref vin] \
@@ -428,8 +445,10 @@ set yc [expr {$yC + 0.8}]
 # C1 top plate on n1c and C2's on pg, the high-impedance sides; bottom plates on vout
 set xc [cap XC1 22 2 $x0 $yc n1c vout]
 set xc [cap XC2 16.1 2 [expr {$xc + 2.0}] $yc pg vout]
-# mf2's coupling capacitor, top plate on q
+# mf2's coupling capacitor, top plate on q; the cancellation's capacitor has its bottom plate on quiet,
+# since quiet's track is the lowest that reaches it and the plate's substrate capacitance is welcome there
 set xc [cap XCb 10 1 [expr {$xc + 2.0}] $yc q cbn]
+set xc [cap XCquiet 10 1 [expr {$xc + 2.0}] $yc vss quiet]
 
 # the DAC right of the rows, items {drain gate}: bit 0 in the middle with the ninth diode below it
 # and the half unit above it, then the other bits and eight diodes in mirrored pairs, a dummy at
