@@ -6,7 +6,7 @@ LOGIC_SOURCES := $(ROOT)/rtl/trim_sar_cosim.sv $(ROOT)/rtl/trim_sar.sv
 STARTUP_RUN := $(ROOT)/build/signoff/ldo.sim.startup/spec/startup/typical
 CORNERS := typical,slow_cold,fast_hot
 SEEDS := 16
-CROSSINGS := slow_cold,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
+CROSSINGS := slow_cold,slow_hot,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
 BLOCK_BENCHES := bias comparator mf2 trimdac pass divider tgate ctrl
 LIGHT_LOADS := 0,1u,2u,5u,10u,15u,20u,25u,30u,40u,50u,70u,100u
 SPREAD_SEEDS := 200
@@ -89,14 +89,15 @@ branches: logic
 operating:
 	cd $(ROOT) && signoff sim benches/schematic.toml operating --corner $(CORNERS) --schematic --samples 0
 
-# loop margin down to no load, and the lowest load that keeps 45 degrees
-# signoff sim exits 1 on the points below the row's 70 uA, so the script checks that every point ran.
+# loop margin down to no load, on a 2 uA grid around the keeper's threshold, and the lowest load that keeps 45 degrees
+# signoff sim exits 1 when a point misses a row, so the script checks that every point ran.
 light-load:
 	mkdir -p $(ROOT)/build
-	-cd $(ROOT) && signoff sim signoff/ldo.toml loop --corner $(CORNERS) --at iload=$(LIGHT_LOADS) \
+	cd $(ROOT) && python3 -m peakstep.lightload grid signoff/ldo.toml --loads $(LIGHT_LOADS) > build/light_load_grid.txt
+	-cd $(ROOT) && signoff sim signoff/ldo.toml loop --corner $(CORNERS) --at iload=$$(cat build/light_load_grid.txt) \
 		--at cload=20p,100p --out build/light_load > build/light_load.log 2>&1
 	cd $(ROOT) && python3 -m peakstep.lightload build/light_load/spec/values.csv --run build/light_load \
-		--corners $(CORNERS) --cloads 20p,100p --loads $(LIGHT_LOADS)
+		--corners $(CORNERS) --cloads 20p,100p --loads $$(cat build/light_load_grid.txt)
 
 # each block's shortest bench at the crossings of the ranges, outside sign-off
 # A block that misses a bound makes signoff sim exit 1, and the script then lists it.

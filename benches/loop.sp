@@ -22,6 +22,8 @@ Cload vout 0 {cload}
 .control
 op
 print v(vout)
+let supply_ua = -1e6*i(vsup)
+print supply_ua
 ac dec 40 1 1g
 wrdata loop_voltage.txt v(fbdiv) v(fbamp)
 alter @vprobe[acmag] = 0

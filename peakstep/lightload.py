@@ -1,13 +1,40 @@
 """Lowest load that keeps the phase margin, from the values of a light-load sweep of the loop bench."""
 
 import argparse
+import math
+import sys
 from pathlib import Path
+
+import tomllib
 
 from peakstep.butterworth import number
 from peakstep.measure import MeasureError, core_kind, read_values, script
 
 ROW = "phase_margin_light"
+KEEPER_ROW = "phase_margin_keeper"
 FLOOR = 45.0
+STEP = 2e-6
+
+
+def keeper_threshold(config):
+    """The keeper's nominal threshold in A, the one nonzero load of the keeper row in a configuration."""
+    rows = [row for row in tomllib.loads(Path(config).read_text()).get("spec", []) if row.get("name") == KEEPER_ROW]
+    if len(rows) != 1:
+        raise MeasureError(f"{config}: {len(rows)} rows named {KEEPER_ROW}, expected one")
+    loads = [number(load) for load in rows[0].get("at", {}).get("iload", [])]
+    nonzero = [load for load in loads if load > 0]
+    if len(nonzero) != 1:
+        raise MeasureError(f"{config}: {KEEPER_ROW} has loads {loads}, expected 0 and one threshold")
+    return nonzero[0]
+
+
+def grid(loads, threshold, step=STEP):
+    """The given loads and a grid of step from 0.4 to 1.5 times the threshold, as signoff's comma list."""
+    first = math.ceil(0.4 * threshold / step - 1e-9)
+    last = math.floor(1.5 * threshold / step + 1e-9)
+    points = {round(number(load) * 1e9) for load in loads}
+    points |= {round(index * step * 1e9) for index in range(first, last + 1)}
+    return ",".join("0" if nano == 0 else f"{nano / 1000:g}u" for nano in sorted(points))
 
 
 def read_margins(path, corners, cloads, loads, row=ROW):
@@ -38,6 +65,15 @@ def lowest_stable(points, floor=FLOOR):
 
 
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["grid"]:
+        parser = argparse.ArgumentParser(description="the sweep's loads, with the grid around the keeper's threshold")
+        parser.add_argument("config", type=Path)
+        parser.add_argument("--loads", required=True, type=lambda text: text.split(","))
+        args = parser.parse_args(argv[1:])
+        print(grid(args.loads, keeper_threshold(args.config)))
+        return
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path)
     for name in ("corners", "cloads", "loads"):

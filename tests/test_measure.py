@@ -238,6 +238,30 @@ def test_lowest_stable_load_stops_at_a_dip():
     assert lightload.lowest_stable({0.0: 50, 10e-6: 44.9}) is None
 
 
+def test_light_load_grid_around_the_threshold():
+    loads = lightload.grid(["0", "10u", "100u"], 54e-6).split(",")
+    assert loads[0] == "0" and loads[-1] == "100u"
+    grid = [lightload.number(load) for load in loads if load not in ("0", "10u", "100u")]
+    assert grid[0] == pytest.approx(22e-6) and grid[-1] == pytest.approx(80e-6)
+    assert all(b - a == pytest.approx(2e-6) for a, b in zip(grid, grid[1:]))
+    # a point of the grid that is also given appears once
+    assert lightload.grid(["30u"], 50e-6).split(",").count("30u") == 1
+
+
+def test_keeper_threshold_from_its_row(tmp_path):
+    config = tmp_path / "config.toml"
+    row = '[[spec]]\nname = "phase_margin_keeper"\nat = {{iload = [{loads}], cload = ["20p"]}}\n'
+    config.write_text(row.format(loads='"0", "54u"'))
+    assert lightload.keeper_threshold(config) == pytest.approx(54e-6)
+    for loads in ('"0"', '"0", "40u", "54u"'):
+        config.write_text(row.format(loads=loads))
+        with pytest.raises(lightload.MeasureError):
+            lightload.keeper_threshold(config)
+    config.write_text(row.format(loads='"0", "54u"') * 2)
+    with pytest.raises(lightload.MeasureError):
+        lightload.keeper_threshold(config)
+
+
 def test_light_load_missing_and_garbled_input(tmp_path):
     values = tmp_path / "values.csv"
 

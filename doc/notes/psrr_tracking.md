@@ -22,7 +22,7 @@ A 400 fF MIM capacitor (14 by 14 µm) from q to vin makes q follow vin more clos
 
 A copy of XMq, whose gate is held to vss at 100 kHz, carries the same supply term into pg with the right sign and leaves n1's path alone. Its gate node quiet rests at qr through a copy of the tie, which shares the tie's gate bias, and a 200 fF MIM capacitor to vss holds it at AC, so quiet takes the same small share of vin that q does. An nb unit (1 by 4 µm) at pg sinks the copy's idle current. One copy cancels half of the pull pair's term.
 
-The psrr and loop runs of attempt 1 gave 27.3 dB at slow_cold and 100 pF, 29.2 dB with C1 at about 3.3 pF, and 73.7 degrees at worst against 74.3 degrees before. The quiescent bench (`signoff sim signoff/ldo.toml iq --corner typical --samples 0 --schematic`) gave 8.68 µA against 8.45 µA. The figure meets 26 dB by 1.3 dB on the schematic, with little left for the spread, so the full cancellation was tried next.
+The same psrr and loop runs gave 27.3 dB at slow_cold and 100 pF, 29.2 dB with C1 at about 3.3 pF, and 73.7 degrees at worst against 74.3 degrees before. The quiescent bench (`signoff sim signoff/ldo.toml iq --corner typical --samples 0 --schematic`) gave 8.68 µA against 8.45 µA. The figure meets 26 dB by 1.3 dB on the schematic, with little left for the spread, so the full cancellation was tried next.
 
 ## Attempt 3, kept
 
