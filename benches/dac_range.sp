@@ -37,7 +37,7 @@ Rb4 code_b trim_b4 1k
 
 Xcore vin 0 vref fb vout pg g2 pb nb cal cal_b eq eq_b trim0 trim1 trim2 trim3 trim4
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 core
-Xpass vin pg vout cal_b pass
+Xpass vin pg vout cal_b vin pass
 * the readout logic's idle current at 1.2 V
 Rload vout 0 12k
 

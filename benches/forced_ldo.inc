@@ -3,6 +3,7 @@
 .include ../cells/bias.spice
 .include ../cells/core.spice
 .include ../cells/pass.spice
+.include ../cells/keeper.spice
 .include ../cells/divider.spice
 .include ../cells/ctrl.spice
 
@@ -23,7 +24,8 @@ Xbias vin vss ibias pb nb bias
 Xctrl vin vss cal_in eq_in t0_in t1_in t2_in t3_in t4_in g2 cmp cal cal_b eq eq_b
 + tr0 tr1 tr2 tr3 tr4 trb0 trb1 trb2 trb3 trb4 ctrl
 Xcore vin vss vref fbamp vout pg g2 pb nb cal cal_b eq eq_b tr0 tr1 tr2 tr3 tr4 trb0 trb1 trb2 trb3 trb4 core
-Xpass vin pg vout cal_b pass
+Xpass vin pg vout cal_b sense pass
+Xkeeper vin vss sense vout nb keeper
 Xdiv vout fbdiv vss divider
 
 * estimated wire loads, as in ldo

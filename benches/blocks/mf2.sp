@@ -33,7 +33,7 @@ Vdrive pg_drive pg 0
 
 * pass gate with vout held
 Vout vout 0 1.2
-Xpass vin pg vout cal_b pass
+Xpass vin pg vout cal_b vin pass
 
 * pg servo
 * The integrator sets pg where the pass device carries 100 uA at each corner, and its 1 uF keeps

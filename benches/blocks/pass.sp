@@ -1,19 +1,19 @@
 * pass device operating points
 .include ../../cells/pass.spice
 
-* pass device with vout held and pg swept
+* pass device with vout held and pg swept, its sense finger shorted
 Vin vin 0 {vdd}
 Vout vout 0 1.2 ac 0
 Vpg pg 0 0 ac 1
 Vcal cal_run 0 {vdd}
-Xpass vin pg vout cal_run pass
+Xpass vin pg vout cal_run vin pass
 
 * calibration, pg held by the pull-up alone
 * The 1 uA sink stands in for the leakage of the gate drivers that are held off.
 Vout_cal vout_cal 0 1.2
 Vcal_low cal_low 0 0
 Isink pg_cal 0 1u
-Xpass_cal vin pg_cal vout_cal cal_low pass
+Xpass_cal vin pg_cal vout_cal cal_low vin pass
 
 .control
 save v(vin) i(vout) v(pg_cal) i(vout_cal) @m.xpass_cal.xmpullup.msky130_fd_pr__pfet_01v8[gds]
