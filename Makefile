@@ -7,7 +7,7 @@ STARTUP_RUN := $(ROOT)/build/signoff/ldo.sim.startup/spec/startup/typical
 CORNERS := typical,slow_cold,fast_hot
 SEEDS := 16
 CROSSINGS := slow_cold,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
-BLOCK_BENCHES := bias comparator mf2 trimdac pass divider tgate ctrl
+BLOCK_BENCHES := bias comparator mf2 trimdac pass keeper divider tgate ctrl
 LIGHT_LOADS := 0,1u,2u,5u,10u,15u,20u,25u,30u,40u,50u,70u,100u
 SPREAD_SEEDS := 200
 
