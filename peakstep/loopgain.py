@@ -63,12 +63,30 @@ def margins(gain):
     raise MeasureError("the loop gain never falls to one")
 
 
+def gain_margin_db(gain):
+    """How far the loop gain is below one where its phase first reaches -180 degrees, or None if it never does.
+
+    A resonance above the crossover can lift the gain over one there while the first crossing keeps a wide
+    phase margin, so this is printed beside the margin.
+    """
+    phase = phase_deg(gain)
+    for index in range(1, len(gain)):
+        if phase[index - 1] > -180 >= phase[index]:
+            share = (phase[index - 1] + 180) / (phase[index - 1] - phase[index])
+            low, high = math.log(abs(gain[index - 1][1])), math.log(abs(gain[index][1]))
+            return -20 / math.log(10) * (low + share * (high - low))
+    return None
+
+
 def main(folder):
     gain = loop_gain(read_complex(Path(folder, "loop_voltage.txt"), 2), read_complex(Path(folder, "loop_current.txt"), 1))
     dc_db, crossover, margin = margins(gain)
     print(f"dc_gain_db = {dc_db:.2f}")
     print(f"crossover_hz = {crossover:.4g}")
     print(f"phase_margin_deg = {margin:.2f}")
+    margin_db = gain_margin_db(gain)
+    if margin_db is not None:
+        print(f"gain_margin_db = {margin_db:.2f}")
 
 
 if __name__ == "__main__":

@@ -52,6 +52,14 @@ def test_phase_margin_of_known_loop(tmp_path):
     assert float(figures["crossover_hz"]) == pytest.approx(1e5, rel=0.01)
 
 
+def test_gain_margin_of_known_loop(tmp_path):
+    # T = 4 / (1 + j f / fp)^3 reaches -180 degrees at sqrt(3) fp, where its gain is 4 / 8
+    write_tian(tmp_path, lambda f: 4 / (1 + 1j * f / 1e5) ** 3, 1e3, 1e3, sweep())
+    gain = loopgain.loop_gain(loopgain.read_complex(tmp_path / "loop_voltage.txt", 2),
+                              loopgain.read_complex(tmp_path / "loop_current.txt", 1))
+    assert loopgain.gain_margin_db(gain) == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
 def test_loading_is_removed(tmp_path):
     # an input as low as the return impedance halves the open-circuit gain; Tian's method must not see that
     for forward_impedance in (1e2, 1e6):
