@@ -1,6 +1,6 @@
 # Pass device
 
-The pass device is a standard-threshold sky130_fd_pr__pfet_01v8 with source and bulk at vin, drain at vout and gate at pg. A small PMOS from vin to pg, gated by cal_b, pulls the gate up and holds the device off while cal_b is low.
+The pass device is a standard-threshold sky130_fd_pr__pfet_01v8 with source and bulk at vin, drain at vout and gate at pg. A small PMOS from vin to pg, gated by cal_b, pulls the gate up and holds the device off while cal_b is low. One further finger of the same width, length, gate and source has its drain on sense and carries the light-load keeper's sample of the pass current.
 
 | port | function |
 |---|---|
@@ -8,15 +8,19 @@ The pass device is a standard-threshold sky130_fd_pr__pfet_01v8 with source and 
 | pg | pass gate, driven by ea2 and MF2 in regulation |
 | vout | regulated output, 1.2 V |
 | cal_b | low during calibration, pulls pg to vin, must swing fully to vin when high |
+| sense | drain of the sense finger, to the keeper |
 
 ## Size
 
 | instance | device | w (µm) | l (µm) | nf | m | total width (µm) |
 |---|---|---|---|---|---|---|
 | XMpass | pfet_01v8 | 120 | 0.2 | 12 | 9 | 1080 |
+| XMsense | pfet_01v8 | 10 | 0.2 | 1 | 1 | 10 |
 | XMpullup | pfet_01v8 | 1 | 0.15 | 1 | 1 | 1 |
 
 The width is set at ss, 1.65 V, −40 °C, where the device must carry 13 mA into 1.2 V with pg at 0.35 V or higher. At 85 °C the same gate voltage gives more current, so the cold end binds. Eight copies left pg only 7 mV above that floor with no wiring resistance, so a ninth copy was added, which leaves 24 mV and is spent on the supply wiring (see Wiring below). The lvt device was rejected because, sized for the same 13 mA, it has so much overdrive that it is in triode at 10 mA with Vsd 0.45 V (gm/gds of 2 to 5), and it leaks 1 to 9 µA per 100 µm at ff, 85 °C. A length of 0.2 µm gives an intrinsic gain near 20 at 10 mA for about 1.3 pF on pg. At 0.15 µm the gain is about 7, and 0.25 µm needs 1.5 times the width for 1.8 times the gate capacitance. These comparisons come from a sweep of candidate devices at the four corners below, which is not kept as a bench.
+
+The sense finger is kept out of the 1080 µm, so the floor above is unchanged. It is to be drawn in the middle of the array with the array's orientation. At equal drain voltage it carries 1/108 of the array's current. The block bench ties its drain to vin, where it carries nothing.
 
 The m copies and nf=12 fingers were checked to scale the current exactly m times and 12 times in ngspice. Because the kit's threshold correction uses the instance width, 12 fingers carry 2.7 % more than one 120 µm finger.
 
