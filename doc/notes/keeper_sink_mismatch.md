@@ -1,5 +1,5 @@
 # Keeper sink ratio spread by minimum devices
 
-The first keeper built its gain in the NMOS mirror, a single 0.42 by 0.15 µm foot and 100 to 180 copies of it as the sink, to keep the mirror node small. Over 16 seeds the sink ratio spread from about 30 to 190, and in the loop bench with no load and 100 pF one seed fell to −12° at typical and −23° at slow_cold. The kit multiplies an nfet_01v8's threshold mismatch by width and length factors, about four for a minimum device, so one such foot has a threshold sigma near 55 mV.
+The first keeper built most of its gain in the NMOS mirror from minimum 0.42 by 0.15 µm units, eight in the foot and 120 in the sink, to keep the mirror node small. Over 16 seeds that mirror's ratio spread over six to one, and in the loop bench with no load and 100 pF one seed fell to −12° at typical and −23° at slow_cold. The kit multiplies an nfet_01v8's threshold mismatch by width and length factors, about four for a minimum device, so one such foot has a threshold sigma near 55 mV.
 
 The copy now carries a 1:8 ratio in 2 by 0.3 µm PMOS units, whose mismatch has no such factor, and the NMOS mirror is 1:10 in 1.5 by 0.3 µm units, two in the foot. The keeper's current with the pass device off now spreads by 8 to 10 %, the mirror node stays at 0.13 pF, and the worst of 16 seeds keeps 66° and 3.4 dB with no load.
