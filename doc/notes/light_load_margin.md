@@ -14,4 +14,4 @@ The lower crossover costs supply rejection at 100 kHz, which follows the loop ga
 
 ## What is left
 
-The loop still has a minimum load, 30 uA at 100 pF (fast_hot) and 5 uA at 20 pF at the worst corner (`make light-load` on the extracted core; it was 25 uA at 100 pF on the schematic with its estimated wire loads). Below it the margin falls to negative values within a few microamperes, because the output pole drops under the crossover. No placement of two Miller capacitors can reach zero load, where the pass device carries only the divider's 2 uA. A keeper at vout that gives way by 100 uA would hold the pass current up there, and with C1 back near 2 pF it would also return the supply rejection. It is not built.
+The loop still has a minimum load, 30 uA at 100 pF (fast_hot) and 5 uA at 20 pF at the worst corner (`make light-load` on the extracted core; it was 25 uA at 100 pF on the schematic with its estimated wire loads). Below it the margin falls to negative values within a few microamperes, because the output pole drops under the crossover. No placement of two Miller capacitors can reach zero load, where the pass device carries only the divider's 2 uA. A keeper at vout that gives way by 100 uA holds the pass current up there. It is now built, with its threshold near 50 uA at typical (see the note Light-load keeper), and C1 is unchanged.
