@@ -46,21 +46,39 @@ def phase_deg(gain):
 
 
 def margins(gain):
-    """DC gain in dB, crossover in Hz and phase margin in degrees at the first unity crossing."""
+    """DC gain in dB, and the crossover in Hz and phase margin in degrees at the worst unity crossing.
+
+    A resonance above the first crossover can lift the gain over one again, and the margin where it falls
+    back counts as much as the first.
+    """
     phase = phase_deg(gain)
     if abs(gain[0][1]) <= 1:
         raise MeasureError("the loop gain is below one at the lowest frequency")
     if not -170 < phase[0] < 10:
         raise MeasureError(f"the loop phase is {phase[0]:.0f} degrees at the lowest frequency, so the feedback is not negative")
+    crossings = []
     for index in range(1, len(gain)):
         low, high = abs(gain[index - 1][1]), abs(gain[index][1])
         if low > 1 >= high:
             share = math.log(low) / (math.log(low) - math.log(high))
             f_low, f_high = gain[index - 1][0], gain[index][0]
-            crossover = f_low * (f_high / f_low) ** share
             angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
-            return 20 * math.log10(abs(gain[0][1])), crossover, 180 + angle
-    raise MeasureError("the loop gain never falls to one")
+            crossings.append((180 + angle, f_low * (f_high / f_low) ** share))
+    if not crossings:
+        raise MeasureError("the loop gain never falls to one")
+    margin, crossover = min(crossings)
+    return 20 * math.log10(abs(gain[0][1])), crossover, margin
+
+
+def gain_margin_db(gain):
+    """How far the loop gain is below one where its phase first reaches -180 degrees, or None if it never does."""
+    phase = phase_deg(gain)
+    for index in range(1, len(gain)):
+        if phase[index - 1] > -180 >= phase[index]:
+            share = (phase[index - 1] + 180) / (phase[index - 1] - phase[index])
+            low, high = math.log(abs(gain[index - 1][1])), math.log(abs(gain[index][1]))
+            return -20 / math.log(10) * (low + share * (high - low))
+    return None
 
 
 def main(folder):
@@ -69,6 +87,9 @@ def main(folder):
     print(f"dc_gain_db = {dc_db:.2f}")
     print(f"crossover_hz = {crossover:.4g}")
     print(f"phase_margin_deg = {margin:.2f}")
+    margin_db = gain_margin_db(gain)
+    if margin_db is not None:
+        print(f"gain_margin_db = {margin_db:.2f}")
 
 
 if __name__ == "__main__":
