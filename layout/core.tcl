@@ -444,7 +444,7 @@ channel C $yC $NETS(C)
 set yc [expr {$yC + 0.8}]
 # C1 top plate on n1c and C2's on pg, the high-impedance sides; bottom plates on vout
 set xc [cap XC1 22 2 $x0 $yc n1c vout]
-set xc [cap XC2 16.1 2 [expr {$xc + 2.0}] $yc pg vout]
+set xc [cap XC2 18 2 [expr {$xc + 2.0}] $yc pg vout]
 # mf2's coupling capacitor, top plate on q; the cancellation's capacitor has its bottom plate on quiet,
 # since quiet's track is the lowest that reaches it and the plate's substrate capacitance is welcome there
 set xc [cap XCb 10 1 [expr {$xc + 2.0}] $yc q cbn]

@@ -495,3 +495,14 @@ def test_shift_table_and_its_failures(tmp_path):
     write_values(two / "spec" / "values.csv", [("other", "typical", 1.0)])
     with pytest.raises(MeasureError):
         shift.main(config, one, two, output, "signoff sim", ["loop"])
+
+
+def test_mismatch_run_sees_the_signed_threshold():
+    """The loop's mismatch run in benches/schematic.toml holds no load and the sign-off's keeper threshold."""
+    import tomllib
+
+    threshold = lightload.keeper_threshold(ROOT / "signoff" / "ldo.toml")
+    rows = tomllib.loads((ROOT / "benches" / "schematic.toml").read_text())["spec"]
+    loads = [lightload.number(load) for row in rows if row["name"] == "phase_margin_mismatch" for load in row["at"]["iload"]]
+    assert 0.0 in loads
+    assert any(load == pytest.approx(threshold) for load in loads)
