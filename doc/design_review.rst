@@ -4,6 +4,8 @@ Design review
 The plan was reviewed once before design work, and a second set of cases was read against it later.
 The first landing was then reviewed on its netlists and waveforms (rows L1 to L4 and P1 to P5).
 Rows M1 and M2 are cases in trim_sar that no RTL simulation shows, met while its bench was built.
+Rows G1 and K1 to K5 are the findings of the design review on the landed regulator and on the
+plan's sections for the work beyond the specification.
 Each row gives the failing case, its severity, the fix or the reason for none, and what covers it
 now. A row whose cover is not built says so.
 
@@ -187,3 +189,63 @@ now. A row whose cover is not built says so.
      - flow_setup_slow and flow_hold_fast, which time cmp from ctrl's nand2 into the decision
        flops at both Liberty corners, so a settled cmp is always taken. The undecided flop itself
        is not simulated; the reason it does no harm is in doc/notes/trim_sar_enable_release.md.
+   * - G1
+     - Margin was bought with bandwidth: C1 doubled to 3.93 pF keeps 45 degrees only down to
+       30 uA at 100 pF, the crossover fell to about 0.36 MHz, the supply rejection at 100 kHz to
+       21.2 dB against its 26 dB stretch row, and the undershoot holds 271 mV against 300 mV.
+     - serious
+     - A keeper holds the pass current up below its threshold, so the loop keeps 45 degrees from
+       no load. C1 stays at 3.93 pF, since 3.41 pF left 1.6 dB of gain margin with no load
+       (doc/notes/c1_gain_margin.md), and C2 was placed again at 2.64 pF. Two copies of MF2's pull
+       device cancel its supply term at pg (doc/notes/psrr_tracking.md). The step rows are aimed
+       at 200 mV by stretch rows, which are missed and listed (doc/notes/step_target.md).
+     - phase_margin_light at 0, 10, 30 and 70 uA; the psrr stretch row; undershoot_target and
+       overshoot_target, with the best figures in signoff/pending (`signoff run
+       signoff/ldo.toml`, extracted core).
+   * - K1
+     - A keeper that gives way by 100 uA has a narrow window for its threshold T, which limits
+       how far C1 can come down; near T the keeper's mirror carries almost nothing and the loop
+       runs on the pass device alone.
+     - serious
+     - T is 40.7 to 64.0 uA over the corners and spans 28.0 to 79.7 uA at three deviations over
+       16 seeds, above the bare loop's 20 to 30 uA at C1 of 3.93 pF and under 100 uA. The
+       sense finger's drain is set by a diode at L 0.3 against DIBL, K near 100 is mostly in a
+       PMOS copy, and the mirror node stays at 0.127 to 0.128 pF at the crossings (doc/notes/keeper.md). The
+       rejection was restored by pg's tracking of vin, not by C1.
+     - phase_margin_keeper (no load and 52 uA, three seeds at every corner, 20 and 100 pF);
+       `make light-load` on a 2 uA grid from 0.4 T to 1.5 T, which prints 0 uA at every corner;
+       the keeper block bench in `make crossings`; the psrr stretch row.
+   * - K2
+     - Drawing the regulator as one cell and listing it in signoff/ldo.toml would hide the listed
+       leaves, so the forced-code benches fall back to the schematics with nothing to show it.
+     - serious
+     - signoff/ldo.toml lists only the drawn core, never ldo. The other blocks are drawn and
+       listed as leaves in the next piece of work.
+     - `make shift`'s check of each run's decks for the core's source; the drawn leaves' own
+       configurations are covered when the blocks are drawn, and are not built yet.
+   * - K3
+     - MF2's 50 uA target rested on a 0.6 V swing of pg that the nine-copy pass device no longer
+       has.
+     - moderate
+     - The bound is 6 uA each way for the rail step of n1 at every crossing, ss at 85 C added.
+       The pull device is four units of its old size, so its idle current and gm stay close to
+       their old values (doc/notes/mf2_step_current.md). A slew boost in ea1 was tried for the
+       step targets and not kept (doc/notes/step_target.md).
+     - the mf2 bounds of `make crossings` (7.95 uA sunk at slow_cold, 8.14 uA at ss and 85 C);
+       the step rows, on seeds as well, and their 200 mV stretch rows.
+   * - K4
+     - No row or sweep reaches the keeper's threshold or its spread, and the loop's mismatch run
+       covers 70 and 100 uA only.
+     - moderate
+     - Rows at no load and at the nominal threshold on seeds, the 2 uA grid of K1, and the
+       mismatch run at both.
+     - phase_margin_keeper; `make light-load`; `make loop-mc` with no load and at 52 uA on 16
+       seeds (doc/mismatch.md, schematic); keeper_threshold and the other keeper bounds of the
+       keeper block bench.
+   * - K5
+     - Extraction is capacitance only, so a drawn pass array's strap and contact resistance
+       reaches no figure, against the 24 mV that pg keeps above its floor.
+     - moderate
+     - The pass array is not drawn yet; its straps' resistance is reckoned by hand and put into
+       the benches when it is.
+     - covered when the pass device is drawn, in the next piece of work; not built yet.

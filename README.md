@@ -2,7 +2,7 @@
 
 peakstep-ldo is a capacitor-less 1.2 V low-dropout regulator on the SKY130 1.8 V devices. It supplies the readout logic of an image sensor, which has 20 to 100 pF of its own, draws 100 uA idle and 10 mA in bursts, and shares a 1.65 to 1.95 V supply with the pixel array over -40 to 85 C. The regulator trims the offset of its error amplifier at start-up with a 5-bit successive-approximation search and then holds the code.
 
-A two-stage error amplifier drives a PMOS pass device, so the loop has three gain stages. Two Miller capacitors nest around them (C1 from vout to the first-stage output n1, C2 from vout to the pass gate pg), and a class-AB feedforward stage, MF2, drives pg from n1 in parallel with the class-A second stage. Neither current of MF2 is limited by its bias, which gives the load-step response its slew.
+A two-stage error amplifier drives a PMOS pass device, so the loop has three gain stages. Two Miller capacitors nest around them (C1 from vout to the first-stage output n1, C2 from vout to the pass gate pg), and a class-AB feedforward stage, MF2, drives pg from n1 in parallel with the class-A second stage. Neither current of MF2 is limited by its bias, which gives the load-step response its slew. A keeper compares a sense finger of the pass device with a reference and, below a threshold near 50 uA, sinks from vout what holds the pass current up, so that the loop is stable with no load.
 
 ```
   vref ──┬──────────────────────── inn ─┐
@@ -14,6 +14,7 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
    │                                        └─ mf2 (class AB) ─────────────┴── pg ── pass ── vout
    └─ C2 ─────────────────────────────────────────────────────────────────────── pg
 
+  pass's sense finger ── sense ── keeper ── sinks from vout below its threshold
   g2 ── nand2 (cal) ── cmp ──► trim_sar ──► trim[4:0], cal, eq, ready
 ```
 
@@ -23,40 +24,46 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with 
 
 | figure | limit | worst | where | netlist |
 |---|---|---|---|---|
-| error after trim, nominal devices | 10 mV | 2.49 mV | fast_hot | extracted core |
-| error after trim, ten seeds at typical | 10 mV | 4.18 mV | typical sample 8 | extracted core |
-| error after trim, three seeds at each other corner | 10 mV | 2.38 mV | slow_cold sample 3 | extracted core |
-| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.01 mV | typical sample 8 | extracted core |
-| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 4.38 mV | fast_hot sample 3 | extracted core |
+| error after trim, nominal devices | 10 mV | 2.35 mV | fast_hot | extracted core |
+| error after trim, ten seeds at typical | 10 mV | 3.76 mV | typical sample 1 | extracted core |
+| error after trim, three seeds at each other corner | 10 mV | 3.99 mV | fast_hot sample 1 | extracted core |
+| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 3.86 mV | typical sample 1 | extracted core |
+| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 4.07 mV | fast_hot sample 1 | extracted core |
 | enable to trimmed output within 1 % | 100 us | 46.4 us | slow_cold | extracted core |
-| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 70.7 deg | slow_cold, 100 uA, 100 pF | extracted core |
-| phase margin at 70 uA, 20 and 100 pF | 45 deg | 70.0 deg | fast_hot, 100 pF | extracted core |
-| undershoot, both edges | 300 mV | 271 mV | fast_hot, 100 pF | extracted core |
-| overshoot, both edges | 300 mV | 193 mV | fast_hot, 20 pF | extracted core |
-| recovery after the heavy edge | 5 us | 1.50 us | slow_cold, 20 pF | extracted core |
-| recovery after the light edge | 5 us | 2.39 us | fast_hot, 100 pF | extracted core |
-| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C | extracted core |
-| quiescent current at 100 uA, clock stopped | 30 uA | 8.47 uA | typical | extracted core |
+| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 66.3 deg | slow_cold, 10 mA, 100 pF | extracted core |
+| phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 63.6 deg | slow_cold, no load, 100 pF | extracted core |
+| phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner | 45 deg | 58.9 deg | slow_cold, no load, 100 pF, sample 2 | extracted core |
+| supply current with no load, 100 pF | 60 uA | 39.3 uA | fast_hot | extracted core |
+| undershoot, both edges | 300 mV | 252 mV | fast_hot, 100 pF | extracted core |
+| overshoot, both edges | 300 mV | 203 mV | fast_hot, 20 pF | extracted core |
+| undershoot, three seeds at slow_cold and fast_hot | 300 mV | 257 mV | fast_hot, 100 pF, sample 2 | extracted core |
+| overshoot, three seeds at slow_cold and fast_hot | 300 mV | 209 mV | fast_hot, 20 pF, sample 2 | extracted core |
+| recovery after the heavy edge | 5 us | 1.48 us | slow_cold, 20 pF | extracted core |
+| recovery after the light edge | 5 us | 1.82 us | slow_cold, 100 pF | extracted core |
+| shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0176 % | slow_cold, -40 C | extracted core |
+| quiescent current at 100 uA, clock stopped | 30 uA | 9.59 uA | typical | extracted core |
 | trim DAC's range at the input, either side | 15 mV | 17.0 mV | slow_cold | extracted core alone |
 | model against transistors, trim code, 16 seeds | 1 LSB | 0 LSB | every seed | model, extracted core |
-| model against transistors, error after trim, 16 seeds | 1.5 mV | 0.54 mV | typical sample 10 | model, extracted core |
+| model against transistors, error after trim, 16 seeds | 1.5 mV | 0.74 mV | fast_hot sample 1 | model, extracted core |
 | logic bench failures, Verilator and Icarus | 0 | 0 | | RTL |
 | outputs unknown after reset, Icarus | 0 | 0 | | RTL |
 | worst setup slack, slow and fast Liberty, 5 % derate | 0 ns | 996.134 ns | slow | routed trim_sar |
 | worst hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.127 ns | fast | routed trim_sar |
 | violations after detailed routing, antenna violations | 0 | 0 | | routed trim_sar |
-| error before trim (code 10000), 200 seeds a corner, `make spread` | | 17.1 mV | slow_cold | model on block runs, extracted core |
-| error after trim, 200 seeds a corner, `make spread` | 10 mV | 5.38 mV | fast_hot | model on block runs, extracted core |
-| supply rejection at 100 kHz, 10 mA (stretch, missed) | 26 dB | 21.2 dB | slow_cold, 100 pF | extracted core |
-| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 160 uVrms | fast_hot | extracted core |
+| error before trim (code 10000), 200 seeds a corner, `make spread` | | SPREAD_BEFORE | SPREAD_BEFORE_AT | model on block runs, extracted core |
+| error after trim, 200 seeds a corner, `make spread` | 10 mV | SPREAD_AFTER | SPREAD_AFTER_AT | model on block runs, extracted core |
+| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 27.2 dB | slow_cold, 100 pF | extracted core |
+| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 172 uVrms | fast_hot | extracted core |
+| undershoot, both edges (stretch, missed) | 200 mV | 252 mV | fast_hot, 100 pF | extracted core |
+| overshoot, both edges (stretch, missed) | 200 mV | 203 mV | fast_hot, 20 pF | extracted core |
 
-The phase margin at 70 uA is a row of the project's own, below the specified minimum load. The loop keeps 45 degrees down to 30 uA with 100 pF and 5 uA with 20 pF at every corner (`make light-load`, extracted core), so the regulator still has a minimum load there. C1 was doubled to reach that, which lowered the supply rejection at 100 kHz under its stretch row (doc/design.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
+The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, and the supply current with no load, are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted core), and the regulator has no minimum load. The gain margin with no load and 100 pF is the thin figure, 3.9 dB at fast_hot (doc/design.md, Load range). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
 The model's rows compare its prediction with the same seed's start-up on the extracted core, and the spread's figures come from doc/spread.csv (`make spread`, outside CI); doc/design.md describes both. The slacks and violations come from the kit's stock OpenROAD flow on sky130_fd_sc_hd, run by the flow bench, with the slow Liberty at ss, -40 C, 1.60 V and the fast one at ff, -40 C, 1.95 V. What is not met stands in signoff/pending, and CI prints that list.
 
 The datasheet, doc/datasheet.md, describes the regulator as built: pins, operating conditions, modes, every row with its run, the trim before and after, the loop, the load step, the supply rejection and noise, the logic and the layout, with their curves.
 
-The core as drawn by layout/core.tcl, 168.4 by 122.8 um (`make layout`; the picture by `make layout-png`, layout/png.py):
+The core as drawn by layout/core.tcl, 215.2 by 124.9 um (`make layout`; the picture by `make layout-png`, layout/png.py):
 
 ![the core's layout](doc/core_layout.png)
 
@@ -68,16 +75,16 @@ The start-up plot is made by `make startup` (peakstep/plot.py, from the typical 
 
 | pin | function | wiring limit |
 |---|---|---|
-| vin | supply, 1.65 to 1.95 V, shared with the pixel array | under 1 ohm from the supply to the pass device |
+| vin | supply, 1.65 to 1.95 V, shared with the pixel array; 9.59 uA less load at 100 uA and typical, and at most 39.3 uA in all with no load (fast_hot; 28.6 uA at slow_cold, 34.0 uA at typical) | under 1 ohm from the supply to the pass device |
 | vss | ground | carries only the idle current |
-| vout | 1.2 V to the readout logic, 20 to 100 pF of its own, up to 10 mA | under 0.5 ohm from the pin to the load |
+| vout | 1.2 V to the readout logic, 20 to 100 pF of its own, from no load to 10 mA; the lowest load that keeps 45 degrees is 0 uA at every corner | under 0.5 ohm from the pin to the load |
 | vref | 0.6 V reference | the benches drive it through 10 kohm |
 | ibias | 1 uA bias current into the regulator | |
 | cal, eq, trim[4:0] | calibration controls from trim_sar, through ctrl's kit cells | |
 | cmp | comparator decision to trim_sar | |
 | clk, en, ready | trim_sar's 1 MHz clock, its enable and its sign that the loop is closed | |
 
-The vin limit keeps 11 mV of the pass gate's 24 mV margin over its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V. The vout limit holds the drop to the load under 0.5 mV at the 1 mA where the error after trim is judged, since the divider senses at the pin (doc/notes/pass.md).
+The supply currents are the quiescent row and the loop bench's supply_no_load row of `signoff run signoff/ldo.toml`, and the lowest load is from `make light-load`, on the extracted core. The vin limit keeps 11 mV of the pass gate's 24 mV margin over its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V. The vout limit holds the drop to the load under 0.5 mV at the 1 mA where the error after trim is judged, since the divider senses at the pin (doc/notes/pass.md).
 
 ## Sign-off
 
@@ -94,9 +101,9 @@ On a fresh machine of the project's kind:
 | `make shift` | runs the sign-off benches on the schematic and on the extracted core and writes doc/extraction_shift.md |
 | `make startup` | builds the logic, runs the whole regulator at typical with its logic in ngspice, prints ready time, code and error, and draws build/startup.png |
 | `make test` | builds the logic and runs the tests (pytest) |
-| `make light-load` | sweeps the loop from no load to 100 uA at each corner on the extracted core and prints the lowest load that keeps 45 degrees |
+| `make light-load` | sweeps the loop from no load to 100 uA at each corner on the extracted core, with a 2 uA grid from 0.4 to 1.5 times the keeper's threshold, and prints the lowest load that keeps 45 degrees |
 | `make crossings` | runs each block's bench at the crossings of the ranges and writes doc/crossings.md |
-| `make loop-mc` | runs the loop and the quiescent current on 16 mismatch seeds at each corner and writes doc/mismatch.md |
+| `make loop-mc` | runs the loop (no load, the keeper's threshold, 70 and 100 uA) and the quiescent current on 16 mismatch seeds at each corner and writes doc/mismatch.md |
 | `make spread` | runs the model's block runs on 200 seeds at each corner on the extracted core, eight at a time, and writes doc/spread.csv and doc/spread.png |
 | `make curves` | runs the step, loop, psrr and noise benches on the extracted core at the corners that the datasheet shows and draws doc/step.png, doc/loop.png and doc/psrr_noise.png |
 | `make flow` | takes trim_sar through the stock OpenROAD flow on sky130hd into build/flow and prints its slacks and violations |

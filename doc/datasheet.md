@@ -1,6 +1,6 @@
 # peakstep-ldo datasheet
 
-peakstep-ldo is a capacitor-less low-dropout regulator on the SKY130 1.8 V devices. It delivers 1.2 V to the readout logic of an image sensor, which has 20 to 100 pF of its own and no pin for an output capacitor, draws 100 uA idle and 10 mA in bursts, and shares a 1.65 to 1.95 V supply with the pixel array. At enable the regulator trims the offset of its error amplifier with a 5-bit successive-approximation search, holds the code and closes the loop. The supply current less load is 8.5 uA.
+peakstep-ldo is a capacitor-less low-dropout regulator on the SKY130 1.8 V devices. It delivers 1.2 V to the readout logic of an image sensor, which has 20 to 100 pF of its own and no pin for an output capacitor, draws 100 uA idle and 10 mA in bursts, and shares a 1.65 to 1.95 V supply with the pixel array. At enable the regulator trims the offset of its error amplifier with a 5-bit successive-approximation search, holds the code and closes the loop. The supply current less load is 9.6 uA, and a keeper keeps the loop stable from no load.
 
 A two-stage error amplifier drives a PMOS pass device, so the loop has three gain stages. Two Miller capacitors nest around them, C1 from vout to the first-stage output n1 and C2 from vout to the pass gate pg. A class-AB stage, MF2, drives pg from n1 in parallel with the class-A second stage, and since neither of its currents is limited by its bias it slews pg through a load step.
 
@@ -14,6 +14,7 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
    │                                        └─ mf2 (class AB) ─────────────┴── pg ── pass ── vout
    └─ C2 ─────────────────────────────────────────────────────────────────────── pg
 
+  pass's sense finger ── sense ── keeper ── sinks from vout below its threshold
   g2 ── nand2 (cal) ── cmp ──► trim_sar ──► trim[4:0], cal, eq, ready
 ```
 
@@ -21,9 +22,9 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 
 | pin | direction | function | wiring limit |
 |---|---|---|---|
-| vin | supply | 1.65 to 1.95 V, shared with the pixel array | under 1 ohm from the supply to the pass device |
+| vin | supply | 1.65 to 1.95 V, shared with the pixel array; at most 39.3 uA with no load (fast_hot), 9.59 uA less load at 100 uA (typical) | under 1 ohm from the supply to the pass device |
 | vss | ground | carries only the idle current | |
-| vout | output | 1.2 V, up to 10 mA, into 20 to 100 pF | under 0.5 ohm from the pin to the load |
+| vout | output | 1.2 V, from no load to 10 mA, into 20 to 100 pF; the lowest load that keeps 45 degrees is 0 uA | under 0.5 ohm from the pin to the load |
 | vref | input | 0.6 V reference, driven through 10 kohm in every bench | |
 | ibias | input | 1 uA bias current into the regulator | |
 | clk | input | 1 MHz calibration clock of trim_sar, which may stop once ready is high | |
@@ -40,7 +41,7 @@ The vin limit keeps 11 mV of the 24 mV that pg has above its 0.35 V floor at 13 
 |---|---|
 | supply vin | 1.65 to 1.95 V |
 | temperature | -40 to 85 C |
-| load current | 100 uA to 10 mA, and down to the minimum load of the Light load section |
+| load current | 100 uA to 10 mA, and down to no load (Light load section) |
 | load capacitance | 20 to 100 pF, no external capacitor |
 | load step | 100 uA to 10 mA and back, edges of 500 ns |
 | reference | 0.6 V |
@@ -75,22 +76,22 @@ Every figure in this table is the worst over the corners, load points and mismat
 
 | row | figure | limit | worst | where | netlist | run |
 |---|---|---|---|---|---|---|
-| function_typical | error after trim, nominal devices, 1 mA | 10 mV | 2.03 mV | typical | extracted core | signoff run |
-| function | error after trim, nominal devices, 1 mA | 10 mV | 2.49 mV | fast_hot | extracted core | signoff run |
-| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 4.18 mV | typical sample 8 | extracted core | signoff run |
-| trim_error | error after trim, three seeds, 1 mA | 10 mV | 2.38 mV | slow_cold sample 3 | extracted core | signoff run |
+| function_typical | error after trim, nominal devices, 1 mA | 10 mV | 1.67 mV | typical | extracted core | signoff run |
+| function | error after trim, nominal devices, 1 mA | 10 mV | 2.35 mV | fast_hot | extracted core | signoff run |
+| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 3.76 mV | typical sample 1 | extracted core | signoff run |
+| trim_error | error after trim, three seeds, 1 mA | 10 mV | 3.99 mV | fast_hot sample 1 | extracted core | signoff run |
 | startup | enable to vout within 1 % | 100 us | 46.4 us | slow_cold | extracted core | signoff run |
-| phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 70.7 deg | slow_cold, 100 uA, 100 pF | extracted core | signoff run |
-| undershoot | undershoot over both edges | 300 mV | 271 mV | fast_hot, 100 pF | extracted core | signoff run |
-| overshoot | overshoot over both edges | 300 mV | 193 mV | fast_hot, 20 pF | extracted core | signoff run |
-| recovery_heavy | recovery to 1 % after the heavy edge | 5 us | 1.50 us | slow_cold, 20 pF | extracted core | signoff run |
-| recovery_light | recovery to 1 % after the light edge | 5 us | 2.39 us | fast_hot, 100 pF | extracted core | signoff run |
-| dropout | shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0096 % | slow_cold, -40 C | extracted core | signoff run |
-| quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 8.47 uA | typical | extracted core | signoff run |
+| phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 66.3 deg | slow_cold, 10 mA, 100 pF | extracted core | signoff run |
+| undershoot | undershoot over both edges | 300 mV | 252 mV | fast_hot, 100 pF | extracted core | signoff run |
+| overshoot | overshoot over both edges | 300 mV | 203 mV | fast_hot, 20 pF | extracted core | signoff run |
+| recovery_heavy | recovery to 1 % after the heavy edge | 5 us | 1.48 us | slow_cold, 20 pF | extracted core | signoff run |
+| recovery_light | recovery to 1 % after the light edge | 5 us | 1.82 us | slow_cold, 100 pF | extracted core | signoff run |
+| dropout | shift of vout from 1.8 to 1.65 V at 10 mA | 1 % | 0.0176 % | slow_cold, -40 C | extracted core | signoff run |
+| quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 9.59 uA | typical | extracted core | signoff run |
 | model_code_typical | model against transistors, trim code, ten seeds | 1 LSB | 0 LSB | every seed | model, extracted core | signoff run |
 | model_code | model against transistors, trim code, three seeds | 1 LSB | 0 LSB | every seed | model, extracted core | signoff run |
-| model_error_typical | model against transistors, error after trim, ten seeds | 1.5 mV | 0.54 mV | typical sample 10 | model, extracted core | signoff run |
-| model_error | model against transistors, error after trim, three seeds | 1.5 mV | 0.50 mV | slow_cold sample 2 | model, extracted core | signoff run |
+| model_error_typical | model against transistors, error after trim, ten seeds | 1.5 mV | 0.48 mV | typical sample 1 | model, extracted core | signoff run |
+| model_error | model against transistors, error after trim, three seeds | 1.5 mV | 0.74 mV | fast_hot sample 1 | model, extracted core | signoff run |
 | logic_bench | failures of the logic bench, Verilator and Icarus | 0 | 0 | | RTL | signoff run |
 | logic_reset | outputs unknown after reset, Icarus | 0 | 0 | | RTL | signoff run |
 | flow_setup_slow | worst setup slack, slow Liberty, 5 % derate | 0 ns | 996.134 ns | ss, -40 C, 1.60 V | routed trim_sar | signoff run |
@@ -100,13 +101,19 @@ Every figure in this table is the worst over the corners, load points and mismat
 | flow_drc | violations left after detailed routing | 0 | 0 | | routed trim_sar | signoff run |
 | flow_antenna | antenna violations | 0 | 0 | | routed trim_sar | signoff run |
 | dac_range | trim DAC's range at the input, either side | 15 mV | 17.0 mV | slow_cold | extracted core alone | signoff run signoff/core.toml |
-| phase_margin_light | phase margin at 70 uA, 20 and 100 pF | 45 deg | 70.0 deg | fast_hot, 100 pF | extracted core | signoff run |
-| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 5.01 mV | typical sample 8 | extracted core | signoff run |
-| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 4.38 mV | fast_hot sample 3 | extracted core | signoff run |
-| psrr (stretch, missed) | supply rejection at 100 kHz, 10 mA | 26 dB | 21.2 dB | slow_cold, 100 pF | extracted core | signoff run |
-| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 160 uVrms | fast_hot, 100 pF | extracted core | signoff run |
+| phase_margin_light | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 63.6 deg | slow_cold, no load, 100 pF | extracted core | signoff run |
+| phase_margin_keeper | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner, 20 and 100 pF | 45 deg | 58.9 deg | slow_cold, no load, 100 pF, sample 2 | extracted core | signoff run |
+| supply_no_load | supply current with no load, 100 pF | 60 uA | 39.3 uA | fast_hot | extracted core | signoff run |
+| undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 257 mV | fast_hot, 100 pF, sample 2 | extracted core | signoff run |
+| overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 209 mV | fast_hot, 20 pF, sample 2 | extracted core | signoff run |
+| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 3.86 mV | typical sample 1 | extracted core | signoff run |
+| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 4.07 mV | fast_hot sample 1 | extracted core | signoff run |
+| psrr (stretch) | supply rejection at 100 kHz, 10 mA | 26 dB | 27.2 dB | slow_cold, 100 pF | extracted core | signoff run |
+| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 172 uVrms | fast_hot, 100 pF | extracted core | signoff run |
+| undershoot_target (stretch, missed) | undershoot over both edges | 200 mV | 252 mV | fast_hot, 100 pF | extracted core | signoff run |
+| overshoot_target (stretch, missed) | overshoot over both edges | 200 mV | 203 mV | fast_hot, 20 pF | extracted core | signoff run |
 
-The error rows hold |vout - 1.200 V| at 1 mA after the whole circuit has started up with its logic in ngspice through d_cosim. The seeds are fixed mismatch draws, the same for every run. The slow and fast Liberty of the flow rows are the kit's sky130_fd_sc_hd libraries at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, the slowest and fastest within the supply and temperature ranges. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. The rows of the project's own were added by its design reviews: the margin below the specified minimum load, the drift of a held code over temperature, and the DAC's range on the drawn core alone.
+The error rows hold |vout - 1.200 V| at 1 mA after the whole circuit has started up with its logic in ngspice through d_cosim. The seeds are fixed mismatch draws, the same for every run. The slow and fast Liberty of the flow rows are the kit's sky130_fd_sc_hd libraries at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, the slowest and fastest within the supply and temperature ranges. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. The rows of the project's own were added by its design reviews: the margin below the specified minimum load, with no load and at the keeper's threshold on seeds, the supply current with no load, the load step on seeds and at 200 mV, the drift of a held code over temperature, and the DAC's range on the drawn core alone.
 
 ## Trim
 

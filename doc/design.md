@@ -8,37 +8,46 @@ The compensation follows the third-order Butterworth placement of nested Miller 
     C2  = gm2e gm3 / (2 GBW (gm3 - gm2e))
     C1  = beta gm1 / GBW,  beta = 0.5
 
-The transconductances come from the operating bench (benches/operating.sp, an operating-point print at the end of a 20 us transient, code forced to 10000), run on the schematic by `make operating`. gm1 is one side of the input pair, gm2 the class-A stage, and gmf2 counts both MF2 paths through their 1:2 output mirrors, with the pull path at full gm although its coupling capacitor passes about 0.95 of n1 to the gate. The simulated crossover and phase margin are from the loop bench (Tian's method at fb) at 100 uA and 100 pF, `signoff sim signoff/ldo.toml loop --at iload=100u --at cload=100p`, also on the schematic.
+The transconductances come from the operating bench (benches/operating.sp, an operating-point print at the end of a 20 us transient, code forced to 10000), run on the schematic by `make operating` at 100 uA and, for the light end, with no load (`signoff sim benches/schematic.toml operating --corner typical,slow_cold,fast_hot --schematic --samples 0 --at iload=0,100u`). gm1 is the A side of the input pair, gm2 the class-A stage, and gmf2 counts both MF2 paths through their 1:2 output mirrors, with the pull path's four units at full gm although the coupling capacitor passes about 0.95 of n1 to their gates. With no load the keeper is on, and its sink adds K times the sense finger's gm to the pass device's, with K of 100, 85 and 110 at typical, slow_cold and fast_hot (the note Light-load keeper). The simulated crossover, phase margin and gain margin are from the loop bench (Tian's method at fb) at 100 pF, `signoff sim signoff/ldo.toml loop --samples 0 --at iload=0,100u --at cload=100p`, with `--schematic` for the schematic's columns and without it on the extracted core.
 
 | quantity | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | gm1 (uS) | 18.2 | 19.7 | 17.4 |
-| gm2 (uS) | 5.20 | 4.90 | 5.40 |
-| gmf2 (uS) | 17.6 | 17.5 | 18.1 |
-| gmf2 / gm2 | 3.39 | 3.56 | 3.35 |
+| gm2 at 100 uA (uS) | 5.42 | 4.81 | 5.77 |
+| gmf2 at 100 uA (uS) | 21.1 | 19.7 | 22.7 |
 | gm3 at 100 uA (mS) | 1.59 | 2.02 | 1.38 |
-| GBW of the placement, (gm3 - gm2e) / 4 CL (kHz) | 623 | 796 | 540 |
+| GBW of the placement at 100 uA, (gm3 - gm2e) / 4 CL (kHz) | 620 | 795 | 538 |
+| C1 and C2 of the placement at 100 uA (pF) | 2.33, 3.47 | 1.97, 2.48 | 2.57, 4.31 |
+| pass gm with no load, sense finger's gm (mS, uS) | 0.384, 3.81 | 0.387, 4.61 | 0.414, 3.50 |
+| gm3 with no load, pass and keeper (mS) | 0.765 | 0.779 | 0.798 |
+| GBW of the placement with no load (kHz) | 294 | 300 | 306 |
+| C1 and C2 of the placement with no load (pF) | 4.92, 7.68 | 5.22, 6.95 | 4.52, 7.89 |
 | GBW with the drawn C1, beta gm1 / C1 (kHz) | 368 | 398 | 352 |
-| crossover, simulated (kHz) | 367 | 347 | 404 |
-| phase margin, simulated (deg) | 74.9 | 74.7 | 75.2 |
+| crossover at 100 uA, schematic / extracted (kHz) | 365 / 349 | 344 / 329 | 402 / 384 |
+| phase margin at 100 uA, schematic / extracted (deg) | 74.0 / 68.0 | 72.9 / 66.8 | 74.9 / 68.6 |
+| crossover with no load, schematic / extracted (kHz) | 388 / 378 | 369 / 361 | 423 / 411 |
+| phase margin with no load, schematic / extracted (deg) | 72.4 / 65.5 | 70.8 / 63.6 | 73.7 / 66.6 |
+| gain margin with no load, schematic / extracted (dB) | 5.9 / 4.5 | 7.1 / 5.3 | 5.1 / 3.9 |
 
-The placement at slow_cold gives C1 = 1.97 pF and C2 = 2.26 pF. C2 is drawn at 2.11 pF and with the pass device's Cgd of about 75 fF gives 2.19 pF. C1 is drawn at 3.93 pF, twice the placement's value. At fast_hot the pass device's gm3 is lowest for a given current and the MIM is at its low corner, so with the slow_cold value the output pole fell under the crossover below 100 uA (doc/notes/light_load_margin.md). The same equations at fast_hot and 60 uA give C1 = 4.2 pF. Both capacitors are arrays of four MIM units, because the kit's generator stops at 30 um a side, and both exceed the capacitance of their nodes: pg carries 1.0 to 1.5 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
+The placement is printed by `python3 -m peakstep.butterworth` with the gm values of the table, for instance `--gm1 19.674e-6 --gm2 4.809e-6 --gmf2 19.683e-6 --gm3 2.0226e-3 --cload 100e-12` at slow_cold and 100 uA. C1 is drawn at 3.93 pF, twice the slow_cold placement at 100 uA and near the placement at fast_hot and 60 uA without the keeper, because the output pole fell under the crossover below 100 uA with the slow_cold value (doc/notes/light_load_margin.md). With the keeper the loop runs from no load, where the placement asks for about 4.5 to 5.2 pF of C1. C1 of 3.41 pF fits the keeper's window but leaves 1.6 dB of gain margin with no load, so C1 stays (doc/notes/c1_gain_margin.md). C2 was placed again by a sweep of the extracted core from 1.18 to 4.67 pF and is drawn at 2.64 pF, near the slow_cold placement at 100 uA and well under the placement with no load: a larger C2 raises the gain margin with no load and lowers the phase margin and the supply rejection (the same note). Both capacitors are arrays of four MIM units, because the kit's generator stops at 30 um a side, and both exceed the capacitance of their nodes: pg carries 1.0 to 1.5 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
 
-The gm values and the simulated crossover and margin of this table were run with the schematic's estimated wire loads, before the core was drawn; the extracted core's rows are in the Layout section below.
-
-The lower crossover costs supply rejection at 100 kHz, which follows the loop gain there. The psrr bench at slow_cold and 100 pF gives 27.1 dB with C1 at 1.97 pF, 23.5 dB at 2.95 pF and 20.9 dB at 3.93 pF (scratch runs of the signed deck on the schematic with C1 scaled), so the stretch row of 26 dB is missed.
+The supply rejection at 100 kHz follows the loop gain there and the part of vin that pg follows without help from the loop. With C1 doubled it fell from 27.1 dB to 20.9 dB at slow_cold and 100 pF on the schematic; MF2's pull device, whose gate follows n1 and not vin, was the main entry of the ripple, and two copies of it, whose gate is held to vss by a capacitor above the tie's corner, now cancel it (doc/notes/psrr_tracking.md). The psrr row gives 27.2 dB at slow_cold on the extracted core with C2 at 2.64 pF (the Results table of the README names the run).
 
 ## Load range
 
-Below the minimum load of 100 uA the output pole gm3/CL keeps falling with the pass current, while the crossover stays. `make light-load` sweeps the loop bench from no load to 100 uA at each corner and both load capacitances, and prints the lowest load from which every heavier load of the sweep keeps 45 degrees. On the extracted core it gives (on the schematic with its estimated wire loads, before the core was drawn, fast_hot with 100 pF gave 25 uA and the rest the same):
+Below 100 uA the output pole gm3/CL keeps falling with the pass current while the crossover stays, and on the pass device alone the loop kept 45 degrees only down to 30 uA with 100 pF at fast_hot on the extracted core, with -87 degrees with no load. The keeper (cells/keeper.spice, the sense finger in cells/pass.spice) holds the pass current up below its threshold T: a finger of the pass array samples the pass current into sense, a reference of 0.46 to 0.48 uA from nb takes it, and K times the shortfall, K near 100, is sunk from vout, so that with no load the pass device carries about half of T. Above T the sense node rises to vin, the finger carries just the reference, and the keeper costs that reference alone at 100 uA, at 1 mA where the trim is judged, and at 10 mA. The note Light-load keeper has its sizes and block figures.
 
-| corner | 20 pF | 100 pF |
-|---|---|---|
-| typical | 5 uA | 25 uA |
-| slow_cold | 5 uA | 20 uA |
-| fast_hot | 5 uA | 30 uA |
+T is 40.7, 51.5 and 64.0 uA at slow_cold, typical and fast_hot, and three deviations over 16 seeds span 28.0 to 79.7 uA (keeper block bench, schematic). Its window: above the bare loop's minimum load at C1 of 3.93 pF, 20 to 30 uA with 100 pF on the extracted core, and under the 100 uA of the quiescent row. The sign-off rows phase_margin_keeper (no load and 52 uA, three seeds at every corner) and phase_margin_light (0, 10, 30 and 70 uA at every corner) hold 45 degrees with 20 and 100 pF.
 
-The grid is 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA. Below those loads the margin falls to negative values within a few microamperes, so the regulator has a minimum load of 30 uA with 100 pF, against no minimum load as an aim. A keeper at vout that gives way by 100 uA would remove it and is not built. The project's own row phase_margin_light holds 45 degrees at 70 uA at every corner with 20 and 100 pF, and `signoff run signoff/ldo.toml` gives 70.0 degrees at worst there, on the extracted core.
+`make light-load` sweeps the loop bench at each corner and both load capacitances over 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and a 2 uA grid from 0.4 T to 1.5 T of the nominal 52 uA, and prints the lowest load from which every heavier load of the sweep keeps 45 degrees. On the extracted core it gives 0 uA at every corner and load capacitance, with 63.6 degrees at worst on the nominal devices (slow_cold, 100 pF, no load; 63.6 degrees at 42 uA as well) and 58.9 degrees on the three seeds of phase_margin_keeper at each grid point (slow_cold, 100 pF, no load, sample 2). Before C2 was placed again, with 2.11 pF, the same sweep gave 0 uA as well, with 67.6 and 61.4 degrees. The regulator has no minimum load.
+
+| corner | lowest load keeping 45 degrees, 20 pF | 100 pF | supply current with no load |
+|---|---|---|---|
+| typical | 0 uA | 0 uA | 34.0 uA |
+| slow_cold | 0 uA | 0 uA | 28.6 uA |
+| fast_hot | 0 uA | 0 uA | 39.3 uA |
+
+The supply current with no load is the project's row supply_no_load (at most 60 uA, the loop bench's supply at no load and 100 pF). The gain margin with no load and 100 pF is the thinner figure: 3.9 dB at fast_hot and 3.6 dB at worst on the seeds, against 8 dB and more from 100 uA up. It has no row (doc/notes/c1_gain_margin.md).
 
 ## Blocks
 
@@ -46,16 +55,17 @@ The grid is 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA. Below those l
 |---|---|---|
 | bias | mirrors the 1 uA bench current into pb and nb | 2.00 with the bench current |
 | ea1 | pfet_01v8_lvt pair, 2 uA tail, mirror of four nfet_01v8_lvt units a side, eq switch n1 to ta | 1.99 |
-| ea2 | class A, a load unit at n1 into a 1:1 lvt mirror, a 0.25 uA sink at g2 | 0.62 |
-| mf2 | push through a load unit at n1 and a 1:2 mirror, pull through a capacitively coupled PMOS and a 1:2 NMOS mirror | 1.56 |
+| ea2 | class A, a load unit at n1 into a 1:1 lvt mirror, a 0.25 uA sink at g2 | 0.65 |
+| mf2 | push through a load unit at n1 and a 1:2 mirror, pull through four capacitively coupled PMOS units and a 1:2 NMOS mirror; two copies of the pull units, whose gate rests at the pull's level and is held to vss by a 10 um MIM capacitor, cancel its supply term at pg | 1.64, and 0.58 for the cancellation |
 | trimdac | 31 unit sinks of 12.1 nA in binary groups, steered to ta or n1, plus the half unit during calibration | 0.33 |
 | ccomp | C1 and C2, cap_mim_m3_1 | |
 | tgate | transmission gate, 1 um devices | |
-| pass | pfet_01v8, 1080 um by 0.2 um, and the pg pull-up | |
+| pass | pfet_01v8, 1080 um by 0.2 um, a 10 um sense finger on the same gate and source, and the pg pull-up | |
+| keeper | the sense current against 0.9 of an nb unit; K times the shortfall, K near 100, sunk from vout below the threshold | 0.47, its reference |
 | divider | res_high_po, two halves of four 0.69 by 160 um segments, two dummies, C_ff of about 40 fF | 2 |
 | ctrl | kit buffers and inverters for the control lines, nand2 gate from g2 to cmp | leakage |
 
-The idle currents are the branch currents printed by the branches bench (`make branches`, the quiescent bench with probes on the core's devices, schematic only) at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 8.45 uA, against the limit of 30 uA. In calibration MF2's push replica is cut by a foot switch, because n1 sits at a rail there (doc/notes/mf2_calibration_replica.md).
+The idle currents are the branch currents printed by the branches bench (`make branches`, the quiescent bench with probes on the core's devices, schematic only) at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 9.62 uA there, against the limit of 30 uA, and the quiescent row gives 9.59 uA on the extracted core (`signoff run signoff/ldo.toml`); the keeper's reference and the cancellation added 1.1 uA to the 8.45 uA before them. In calibration MF2's push replica is cut by a foot switch, because n1 sits at a rail there (doc/notes/mf2_calibration_replica.md).
 
 ea1 has no separate tb port, because with a plain mirror the n1-side load node is n1 itself, and the DAC's tb port is joined to n1 in core. mf2 takes ta for the lower plate of its coupling capacitor during calibration and needs no pb.
 
@@ -126,7 +136,7 @@ The kit's stock OpenROAD flow takes trim_sar to a routed block on sky130_fd_sc_h
 
 ## Crossings
 
-Each block's shortest bench is run at the crossings of the ranges by `make crossings`, which writes doc/crossings.md: slow_cold, ff at 1.65 V and 85 C, ss devices with low res and cap, and ff devices at 1.95 V and 85 C with high res and cap. Every block meets its design bounds there except MF2's step current, which stays in signoff/pending (doc/notes/mf2_step_current.md). The loop keeps at least 74 degrees at 100 uA and 10 mA at every crossing. Three findings of these runs are not misses:
+Each block's shortest bench is run at the crossings of the ranges by `make crossings`, which writes doc/crossings.md: slow_cold, ss at 1.65 V and 85 C, ff at 1.65 V and 85 C, ss devices with low res and cap, and ff devices at 1.95 V and 85 C with high res and cap. Every block meets its design bounds there, the keeper's among them (threshold 40.7 to 64.0 uA, its reference 0.46 to 0.48 uA). MF2 sinks 7.95 uA at slow_cold and 8.14 uA at ss and 85 C on the rail step of n1, against the 6 uA of K3 in the design review (doc/notes/mf2_step_current.md). The loop keeps at least 72 degrees at 100 uA and 10 mA at every crossing, on the schematic. Three findings of these runs are not misses:
 
 - The nb copies of 1 um width carry 0.198 uA at ss and -40 C, 21 % under their nominal 0.25 uA, a narrow-width effect shared by every nb copy. The DAC unit was tuned on the measured reference.
 - The transmission gate has a dead zone from about 0.75 to 1.1 V at ss and -40 C, with up to 0.9 Mohm. Of the core's switches only Xsg2, from g2 to pg, passes such levels there, at loads under 100 uA, and it is in series with ea2's current-source output, so the loop runs already include it.
@@ -134,24 +144,24 @@ Each block's shortest bench is run at the crossings of the ranges by `make cross
 
 ## Mismatch
 
-`make loop-mc` runs the loop bench at 70 and 100 uA with 100 pF, and the branches bench, on 16 fixed seeds at typical, slow_cold and fast_hot, and writes doc/mismatch.md. On the schematic the worst margin is 68.9 degrees (slow_cold, 70 uA), the quiescent current stays between 7.4 and 9.8 uA, and MF2's idle current reaches 2.2 uA at fast_hot against 1.8 uA nominal there. No seed falls under a row.
+`make loop-mc` runs the loop bench with no load, at the keeper's nominal threshold of 52 uA, at 70 and at 100 uA with 20 and 100 pF, and the branches bench, on 16 fixed seeds at typical, slow_cold and fast_hot, and writes doc/mismatch.md. On the schematic the worst margin is 66.4 degrees (slow_cold, 100 pF, no load), the quiescent current reaches 10.3 uA at typical and 11.4 uA at fast_hot, and MF2's idle current 2.35 uA at fast_hot against a mean of 2.1 uA there. No seed falls under a row.
 
 ## Layout
 
-layout/core.tcl draws the core (ea1, ea2, MF2, the trim DAC, C1, C2 and the core's four transmission gates) in Magic from the kit's device generators, one generated cell a device size, and places every wire itself. `make layout` writes build/layout/core.gds and prints the size, 168.4 by 122.8 um (20,695 um2, core.area_um2 of `signoff run signoff/core.toml`). The picture is doc/core_layout.png.
+layout/core.tcl draws the core (ea1, ea2, MF2 with its supply cancellation, the trim DAC, C1, C2 and the core's four transmission gates) in Magic from the kit's device generators, one generated cell a device size, and places every wire itself. `make layout` writes build/layout/core.gds and prints the size, 215.2 by 124.9 um (26,888 um2, core.area_um2 of `signoff run signoff/core.toml`). It was 168.4 by 122.8 um before MF2's pull was split into four units and its supply cancellation added; the plan's 200 by 200 um is exceeded in width, and that stands in signoff/pending. The picture is doc/core_layout.png.
 
 Floorplan, from the bottom:
 
 | band | what sits there |
 |---|---|
 | channel N | 38 metal3 tracks, one a net, for the nmos row and the DAC |
-| nmos row | ea1's eight load units with ea2's and MF2's replicas and a dummy at each end, then MF2's pull mirror, the nb sinks, the tie, and the switches of the input, C1, MF2 and the DAC, in a ptap ring |
-| channel P | 23 tracks for the pmos row |
-| pmos row | the input pair with its dummies, then the tail, ea2, MF2, the DAC's reference mirror and the pmos halves of the switches, in one nwell with an ntap ring |
-| channel C | 5 tracks for the capacitors |
-| capacitors | C1 and C2 as 2 x 2 arrays of MIM units (22 and 16.1 um), MF2's 10 um coupling capacitor |
+| nmos row | ea1's eight load units with ea2's and MF2's replicas and a dummy at each end, then MF2's pull mirror, the cancellation's two nb sinks, the other nb sinks, the tie, and the switches of the input, C1, MF2 and the DAC, in a ptap ring |
+| channel P | 24 tracks for the pmos row |
+| pmos row | the input pair with its dummies, then the tail, ea2, MF2 with its four pull and four replica units, the tie devices, the cancellation's eight copies, the DAC's reference mirror and the pmos halves of the switches, in one nwell with an ntap ring |
+| channel C | 7 tracks for the capacitors |
+| capacitors | C1 and C2 as 2 x 2 arrays of MIM units (22 and 18 um), MF2's 10 um coupling capacitor and the cancellation's 10 um capacitor from quiet to vss |
 
-The DAC stands right of the rows as one row of its 43 devices stacked along y, in a ptap ring of its own, and its metal2 lines drop into channel N. Left of the rows the spine carries on metal2 the 19 nets that more than one channel holds. Each device's drain, source and gate drop a metal2 stub to their net's track in the channel below the row; metal1 stays inside a device, metal3 runs along the channels and metal4 only from a capacitor's top plate to its track. The gate pad of every device is carried on metal1 east of its source, so that the three stubs stand at least 0.44 um apart for any length.
+The DAC stands right of the rows as one row of its 43 devices stacked along y, in a ptap ring of its own, and its metal2 lines drop into channel N. Left of the rows the spine carries on metal2 the 21 nets that more than one channel holds. Each device's drain, source and gate drop a metal2 stub to their net's track in the channel below the row; metal1 stays inside a device, metal3 runs along the channels and metal4 only from a capacitor's top plate to its track. The gate pad of every device is carried on metal1 east of its source, so that the three stubs stand at least 0.44 um apart for any length.
 
 Matching:
 
@@ -160,7 +170,7 @@ Matching:
 - DAC: bit 0 in the middle, the ninth reference diode just below it and the half unit just above it, then bits 1 to 4 and the other eight diodes in mirrored pairs about the middle (mirrored sequence: diode, 4, 3, 4, 2, 4, diode, 3, 4, 1, 4, diode, 3, 4, 2, 4, diode, 3, 4), so that every bit's centroid and the diodes' centroid lie within one unit of the middle; a dummy with all terminals on vss at each end.
 - C1's top plate is on n1c and C2's on pg, MF2's coupling capacitor's on q: the high-impedance sides get the plate with the smaller parasitic, and the bottom plates sit on vout and cbn.
 
-`signoff run signoff/core.toml` passes KLayout's and Magic's rules, matches the layout to cells/core.spice, extracts 1609 fF of wiring (core.wiring_fF), and gives the DAC's range at the input as 20.8, 17.0 and 23.9 mV either side at typical, slow_cold and fast_hot against the specification's 15 mV. Its fault dac_dummy_drain, which ties the drain of the DAC's top dummy to bit 4's line, fails lvs.
+`signoff run signoff/core.toml` passes KLayout's and Magic's rules, matches the layout to cells/core.spice, extracts 2053 fF of wiring (core.wiring_fF), and gives the DAC's range at the input as 20.8, 17.0 and 23.9 mV either side at typical, slow_cold and fast_hot against the specification's 15 mV. Its fault dac_dummy_drain, which ties the drain of the DAC's top dummy to bit 4's line, fails lvs.
 
 The extracted wiring on the loop's nodes, from doc/extraction_shift.md (`make shift`): n1 80 fF, ta 83 fF, pg 178 fF (98 fF of it to vout, in parallel with C2), n1c 240 fF (176 fF to vout, in parallel with C1) and g2 53 fF. The schematic had estimated 5, 3, 10, 5 and 5 fF; those estimates left cells/core.spice, since lvs refuses ideal capacitors in a drawn cell's schematic and the extraction carries the real ones. The make targets that run on the schematic alone (branches, operating, crossings, loop-mc) now run without wire loads in the core.
 

@@ -14,4 +14,8 @@ The lower crossover costs supply rejection at 100 kHz, which follows the loop ga
 
 ## What is left
 
-The loop still has a minimum load, 30 uA at 100 pF (fast_hot) and 5 uA at 20 pF at the worst corner (`make light-load` on the extracted core; it was 25 uA at 100 pF on the schematic with its estimated wire loads). Below it the margin falls to negative values within a few microamperes, because the output pole drops under the crossover. No placement of two Miller capacitors can reach zero load, where the pass device carries only the divider's 2 uA. A keeper at vout that gives way by 100 uA holds the pass current up there. It is now built, with its threshold near 50 uA at typical (see the note Light-load keeper), and C1 is unchanged.
+The bare loop still needed 30 uA at 100 pF (fast_hot) and 5 uA at 20 pF at the worst corner (`make light-load` on the extracted core; it was 25 uA at 100 pF on the schematic with its estimated wire loads). Below it the margin fell to negative values within a few microamperes, because the output pole drops under the crossover. No placement of two Miller capacitors can reach zero load, where the pass device carries only the divider's 2 uA.
+
+## Attempt 2, met
+
+A keeper at vout that gives way by 100 uA holds the pass current up there (the note Light-load keeper). With it `make light-load` prints 0 uA at every corner with 20 and 100 pF on the extracted core. C1 stays at 3.93 pF, because 3.41 pF left 1.6 dB of gain margin with no load, and C2 is now 2.64 pF (the note on C1 and the gain margin). The psrr stretch row is met at 27.2 dB at slow_cold through pg's tracking of vin, not through C1 (the note on that tracking).
