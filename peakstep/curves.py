@@ -16,6 +16,8 @@ from peakstep.measure import MeasureError, read_rows, script  # noqa: E402
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SIZE = (6.4, 4.8)
 DPI = 100
+# the loop's loads on its curve, as signoff names their run folders: no load, where the keeper holds the pass current up, and the specified range
+LOOP_LOADS = ("0.0", "100u", "10m")
 
 
 def run_folder(runs, bench, corner, **point):
@@ -64,7 +66,8 @@ def loop_plot(runs, output, corner, cload, iloads):
     for iload in iloads:
         gain, phase = loop_curve(run_folder(runs, "loop", corner, cload=cload, iload=iload))
         _, crossover, margin = loopgain.margins(gain)
-        label = f"{iload}A: {crossover / 1e3:.0f} kHz, {margin:.1f} deg"
+        name = "no load" if iload == "0.0" else f"{iload}A"
+        label = f"{name}: {crossover / 1e3:.0f} kHz, {margin:.1f} deg"
         frequency = [f for f, _ in gain]
         top.semilogx(frequency, [20 * math.log10(abs(value)) for _, value in gain], label=label, linewidth=1)
         bottom.semilogx(frequency, phase, linewidth=1)
@@ -110,9 +113,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     options.output.mkdir(parents=True, exist_ok=True)
     step_plot(options.runs / "step", options.output / "step.png", "fast_hot", ("20p", "100p"))
-    loop_plot(options.runs / "loop", options.output / "loop.png", "slow_cold", "100p", ("100u", "10m"))
+    loop_plot(options.runs / "loop", options.output / "loop.png", "slow_cold", "100p", LOOP_LOADS)
     for corner in CORNERS:
-        for iload in ("100u", "10m"):
+        for iload in LOOP_LOADS:
             gain, _ = loop_curve(run_folder(options.runs / "loop", "loop", corner, cload="100p", iload=iload))
             _, crossover, margin = loopgain.margins(gain)
             print(f"loop {corner} {iload}A 100pF: crossover {crossover / 1e3:.0f} kHz, phase margin {margin:.1f} deg")

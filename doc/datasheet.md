@@ -64,11 +64,11 @@ Every figure of this datasheet is taken at one of three corners, which bound the
 | calibrate | high | high | pulled to vin | vref | open | off | searches MSB first, eight clocks a bit, eq high for the first |
 | regulate | high | low | driven by ea2 and MF2 | fb | closed | on | code held, ready eight clocks after cal falls |
 
-In calibration both inputs of the first stage sit at vref and the second stage runs as a comparator whose output g2 reaches trim_sar through a nand2 gated by cal. A half unit of the trim DAC is switched in during calibration, so the search rounds rather than truncates. Each bit starts with n1 shorted to ta for one clock, so no decision depends on the previous one. vout stays at 0 V until the loop closes, about 42 us after en rises, and is within 1 % of its final value 46.4 us after en at worst. A stopped clock freezes the search, so an interrupted calibration never closes the loop with a partial code.
+In calibration both inputs of the first stage sit at vref and the second stage runs as a comparator whose output g2 reaches trim_sar through a nand2 gated by cal. A half unit of the trim DAC is switched in during calibration, so the search rounds rather than truncates. Each bit starts with n1 shorted to ta for one clock, so no decision depends on the previous one. vout stays at 0 V until the loop closes, about 42 us after en rises, and is within 1 % of its final value 46.4 us after en at worst. A stopped clock freezes the search, so an interrupted calibration never closes the loop with a partial code. While pg is pulled to vin the pass device and its sense finger are off, so the keeper is fully on: its copy draws about 3.8 uA more from vin and its sink holds vout at 0 V (doc/notes/keeper.md).
 
 ![start-up at typical: vout, cal, ready and the trim code](startup.png)
 
-The start-up at typical with nominal devices, from `make startup` (peakstep/plot.py). The search tries codes 24, 20, 18 and 17, ends at 16, and vout settles 2.0 mV above 1.200 V.
+The start-up at typical with nominal devices, from `make startup` (peakstep/plot.py). The search tries codes 24, 20, 18 and 17, ends at 16, and vout settles 1.7 mV above 1.200 V.
 
 ## Electrical characteristics
 
@@ -133,54 +133,57 @@ The codes found by the model over 200 seeds a corner (left) and the share of see
 
 ## Loop
 
-The compensation follows the third-order Butterworth placement of nested Miller compensation from "Low-Power, High-Transient Response Capacitors-Less Low-Dropout Regulator" (Li, Ma and Teng), Section 2, equation 4, with MF2 and ea2 together as the second stage, gm2e = gm2 + gmf2. The hand values are those of `python3 -m peakstep.butterworth` at 100 uA and 100 pF at slow_cold, with the gm values of the operating bench on the schematic (`make operating`). The simulated values are from the loop bench (Tian's method at fb) on the extracted core, `make curves`.
+The compensation follows the third-order Butterworth placement of nested Miller compensation from "Low-Power, High-Transient Response Capacitors-Less Low-Dropout Regulator" (Li, Ma and Teng), Section 2, equation 4, with MF2 and ea2 together as the second stage, gm2e = gm2 + gmf2. The hand values are those of `python3 -m peakstep.butterworth` at slow_cold and 100 pF, at 100 uA and with no load, with the gm values of the operating bench on the schematic (`make operating`); with no load the keeper's gain, K times the sense finger's gm, adds to the pass device's gm3. The simulated values are from the loop bench (Tian's method at fb) on the extracted core, `make curves`.
 
-| quantity | hand | drawn or simulated |
+| quantity | hand, 100 uA | hand, no load | drawn or simulated |
+|---|---|---|---|
+| gm1 | 19.7 uS | 19.7 uS | |
+| gm2 | 4.81 uS | 5.09 uS | |
+| gmf2 | 19.7 uS | 20.2 uS | |
+| gm3 | 2.02 mS | 0.779 mS, 0.387 of it the pass device | |
+| GBW, (gm3 - gm2e) / 4 CL | 795 kHz | 300 kHz | crossover 329 kHz at 100 uA, 311 kHz at 10 mA, 361 kHz with no load |
+| C1, beta gm1 / GBW | 1.97 pF | 5.22 pF | 3.93 pF drawn |
+| C2, gm2e gm3 / 2 GBW (gm3 - gm2e) | 2.48 pF | 6.95 pF | 2.64 pF drawn |
+| phase margin | about 60 deg | about 60 deg | 66.8 deg at 100 uA, 66.3 deg at 10 mA, 63.5 deg with no load |
+
+C1 is drawn at twice its placed value at 100 uA, which moved the output pole of the lightest loads above the crossover at fast_hot before the keeper was built, and between the two placements. With the keeper a smaller C1 of 3.41 pF still kept 45 degrees from no load, but left 1.6 dB of gain margin there, so C1 stays. C2 was placed again by a sweep of the extracted core and is drawn near the placement at 100 uA, where it trades the gain margin with no load against the phase margin and the supply rejection (doc/design.md, Loop sizing). The crossover is about 0.31 to 0.41 MHz at every corner:
+
+| corner | crossover with no load / 100 uA / 10 mA, 100 pF (kHz) | phase margin with no load / 100 uA / 10 mA, 100 pF (deg) |
 |---|---|---|
-| gm1 | 19.7 uS | |
-| gm2 | 4.9 uS | |
-| gmf2, more than gm2 | 17.5 uS | |
-| gm3 at 100 uA | 2.02 mS | |
-| GBW, (gm3 - gm2e) / 4 CL | 795 kHz | crossover 333 kHz at 100 uA, 319 kHz at 10 mA |
-| C1, beta gm1 / GBW | 1.97 pF | 3.93 pF drawn |
-| C2, gm2e gm3 / 2 GBW (gm3 - gm2e) | 2.27 pF | 2.11 pF drawn, 2.19 pF with the pass device's Cgd |
-| phase margin | about 60 deg | 70.7 deg at 100 uA, 70.9 deg at 10 mA |
-
-C1 is drawn at twice its placed value, which moves the output pole of the lightest loads above the crossover at fast_hot, where gm3 is lowest for a given current (Light load). The crossover falls with it to about 0.35 MHz at every corner:
-
-| corner | crossover at 100 uA / 10 mA, 100 pF (kHz) | phase margin at 100 uA / 10 mA, 100 pF (deg) |
-|---|---|---|
-| typical | 351 / 333 | 70.9 / 71.7 |
-| slow_cold | 333 / 319 | 70.7 / 70.9 |
-| fast_hot | 385 / 361 | 71.0 / 72.3 |
+| typical | 378 / 349 / 328 | 65.5 / 68.0 / 68.5 |
+| slow_cold | 361 / 329 / 311 | 63.5 / 66.8 / 66.3 |
+| fast_hot | 411 / 384 / 357 | 66.6 / 68.6 / 69.7 |
 
 ![loop gain and phase at slow_cold, 100 pF](loop.png)
 
-The loop gain and phase at slow_cold with 100 pF, the corner of the lowest margin in the phase_margin row, from `make curves`.
+The loop gain and phase at slow_cold with 100 pF, with no load, at 100 uA and at 10 mA, the corner of the lowest margin in the phase_margin and phase_margin_light rows, from `make curves`. With no load the gain stays near -5 dB just above 1 MHz, where the phase passes -180 degrees; that is the gain margin of the Light load section.
 
 ## Light load
 
-Below 100 uA the output pole gm3/CL falls with the pass current while the crossover stays, so the margin is lowest at the lightest load. `make light-load` sweeps the loop bench on the extracted core from no load to 100 uA (0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA) and prints the lowest load from which every heavier load of the sweep keeps 45 degrees:
+Below 100 uA the output pole gm3/CL falls with the pass current while the crossover stays. On the pass device alone the loop kept 45 degrees only down to 30 uA with 100 pF. A keeper holds the pass current up below its threshold: a 10 um finger of the pass array on the same gate and source feeds sense, a reference of 0.46 to 0.48 uA from nb takes the finger's current, and about 100 times the shortfall is sunk from vout. Above the threshold the finger carries just the reference, and the keeper costs that alone.
 
-| corner | 20 pF | 100 pF |
-|---|---|---|
-| typical | 5 uA | 25 uA |
-| slow_cold | 5 uA | 20 uA |
-| fast_hot | 5 uA | 30 uA |
+| figure | slow_cold | typical | fast_hot | run |
+|---|---|---|---|---|
+| keeper's threshold T (uA) | 40.7 | 51.5 | 64.0 | keeper block bench, `make crossings`, schematic |
+| keeper's reference, added at 100 uA and 10 mA (uA) | 0.46 | 0.47 | 0.48 | the same |
+| supply current with no load, 100 pF (uA) | 28.6 | 34.0 | 39.3 | supply_no_load, signoff run, extracted core |
+| lowest load that keeps 45 degrees, 20 and 100 pF | 0 uA | 0 uA | 0 uA | `make light-load`, extracted core |
+| phase margin with no load, 100 pF (deg) | 63.6 | 65.5 | 66.6 | phase_margin_light, signoff run, extracted core |
+| gain margin with no load, 100 pF (dB) | 5.3 | 4.5 | 3.9 | the same runs' loop script |
 
-The regulator therefore has a minimum load of 30 uA with 100 pF and 5 uA with 20 pF. Under it the margin turns negative within a few microamperes and the loop oscillates. The phase_margin_light row holds 45 degrees at 70 uA, with 70.0 degrees at worst.
+`make light-load` sweeps the loop bench on the extracted core at 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and on a 2 uA grid from 0.4 to 1.5 times the nominal threshold of 52 uA, on the nominal devices and on three seeds, and keeps at least 63.6 degrees on the nominal devices and 58.9 degrees on the seeds. Over 16 seeds the threshold spans 28.0 to 79.7 uA at three deviations, above the 20 to 30 uA that the loop needs on the pass device alone and under 100 uA, so the quiescent row and the trim at 1 mA see only the reference. The gain margin with no load and 100 pF, 3.6 dB at worst over the seeds, is the loop's thinnest figure; from 100 uA up it is 8 dB or more.
 
 ## Load step
 
 ![load step at fast_hot, 20 and 100 pF](step.png)
 
-Both edges of the load step at fast_hot, the corner of the largest undershoot and overshoot, from `make curves`. On the heavy edge vout dips by 249 mV with 20 pF and by 271 mV with 100 pF, the worst of the undershoot row, and is back within 1 % after 1.4 us. On the light edge it rises by 193 mV with 20 pF, the worst of the overshoot row, and by 156 mV with 100 pF, where the loop then rings once, dips 260 mV under the settled value and recovers after 2.4 us. The step rows keep 29 mV and 107 mV of their 300 mV limits.
+Both edges of the load step at fast_hot, the corner of the largest undershoot and overshoot, from `make curves`. On the heavy edge vout dips by 230 mV with 20 pF and by 252 mV with 100 pF, the worst of the undershoot row, and is back within 1 % after 1.3 us. On the light edge it rises by 203 mV with 20 pF, the worst of the overshoot row, and by 166 mV with 100 pF, where the loop then rings once, dips 251 mV under the settled value and recovers after 1.7 us. The step rows keep 48 mV and 97 mV of their 300 mV limits, and miss the project's 200 mV stretch rows (doc/notes/step_target.md).
 
 ## Supply rejection and noise
 
 ![supply rejection and output noise at each corner, 100 pF](psrr_noise.png)
 
-The supply rejection at 10 mA and the output noise density at 1 mA, both with 100 pF, at each corner, from `make curves`. The rejection at 100 kHz is 21.2 dB at slow_cold, under the 26 dB of the stretch row, because the loop gain at 100 kHz follows C1. On the schematic the psrr bench at slow_cold gave 27.1 dB with C1 at its placed 1.97 pF and 20.9 dB at 3.93 pF. The noise from 100 Hz to 1 MHz is 160 uVrms at fast_hot, an estimate from .noise.
+The supply rejection at 10 mA and the output noise density at 1 mA, both with 100 pF, at each corner, from `make curves`. The rejection at 100 kHz is 31.7, 27.2 and 34.3 dB at typical, slow_cold and fast_hot, over the 26 dB of the stretch row. It had fallen to 21.2 dB when C1 was doubled, and is restored by two copies of MF2's pull device that cancel the supply term the pull puts on pg (doc/notes/psrr_tracking.md). The noise from 100 Hz to 1 MHz is 172 uVrms at fast_hot, an estimate from .noise.
 
 ## Calibration logic
 
@@ -202,12 +205,12 @@ The logic bench runs 424 cases in Verilator and Icarus against a comparator that
 
 ![the core's layout](core_layout.png)
 
-The core is drawn by layout/core.tcl in Magic from the kit's device generators, 168.4 by 122.8 um (20,695 um2, core.area_um2 of `signoff run signoff/core.toml`). It passes KLayout's and Magic's design rules and matches its schematic in LVS. The input pair is common-centroid (A B B A between dummies, in an ntap ring), ea1's load units and their replicas in ea2 and MF2 share one row between dummies, and the trim DAC's units stand in one row with every bit's centroid within one unit of the middle. C1 and C2 are 2 x 2 arrays of MIM units. The bias mirror, the pass device and the divider are not drawn.
+The core is drawn by layout/core.tcl in Magic from the kit's device generators, 215.2 by 124.9 um (26,888 um2, core.area_um2 of `signoff run signoff/core.toml`). It passes KLayout's and Magic's design rules and matches its schematic in LVS. The input pair is common-centroid (A B B A between dummies, in an ntap ring), ea1's load units and their replicas in ea2 and MF2 share one row between dummies, and the trim DAC's units stand in one row with every bit's centroid within one unit of the middle. C1 and C2 are 2 x 2 arrays of MIM units of 22 and 18 um. The bias mirror, the pass device with its sense finger, the keeper and the divider are not drawn.
 
 ## Limitations
 
-- The regulator has a minimum load of 30 uA with 100 pF (Light load). A load that falls below it, such as a clock-gated readout domain, leaves the loop unstable.
-- The supply rejection at 100 kHz is 21.2 dB, under the stretch row's 26 dB.
-- MF2 delivers 10.3 uA into pg and 6.1 uA out of it for a rail step of n1 at slow_cold (`make crossings`), under the 50 uA that the first plan asked of it. The step rows are met with it.
+- The gain margin with no load and 100 pF is 3.9 dB at fast_hot and 3.6 dB at worst on three seeds (Light load); it has no row.
+- The load step keeps 48 mV of its 300 mV undershoot limit at fast_hot with 100 pF, and misses the 200 mV aimed at by the project's stretch rows, undershoot_target by 52 mV and overshoot_target by 3 mV (signoff/pending).
+- The core is 215.2 um wide, over the 200 um planned (signoff/pending).
 - The kit's netlists of sky130_fd_sc_hd give no junction areas, so ctrl's cells are simulated without them.
 - In signoff's configuration of the regulator, the figures of the extracted core are labelled 'schematic' in its tables, and `make shift` checks which netlist each run's decks read (doc/extraction_shift.md).

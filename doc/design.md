@@ -172,9 +172,9 @@ Matching:
 
 `signoff run signoff/core.toml` passes KLayout's and Magic's rules, matches the layout to cells/core.spice, extracts 2053 fF of wiring (core.wiring_fF), and gives the DAC's range at the input as 20.8, 17.0 and 23.9 mV either side at typical, slow_cold and fast_hot against the specification's 15 mV. Its fault dac_dummy_drain, which ties the drain of the DAC's top dummy to bit 4's line, fails lvs.
 
-The extracted wiring on the loop's nodes, from doc/extraction_shift.md (`make shift`): n1 80 fF, ta 83 fF, pg 178 fF (98 fF of it to vout, in parallel with C2), n1c 240 fF (176 fF to vout, in parallel with C1) and g2 53 fF. The schematic had estimated 5, 3, 10, 5 and 5 fF; those estimates left cells/core.spice, since lvs refuses ideal capacitors in a drawn cell's schematic and the extraction carries the real ones. The make targets that run on the schematic alone (branches, operating, crossings, loop-mc) now run without wire loads in the core.
+The extracted wiring on the loop's nodes, from doc/extraction_shift.md (`make shift`): n1 93 fF, ta 95 fF, pg 231 fF (121 fF of it to vout, in parallel with C2), n1c 251 fF (176 fF to vout, in parallel with C1) and g2 66 fF. Before MF2's pull was split and the cancellation drawn they were 80, 83, 178, 240 and 53 fF. The schematic had estimated 5, 3, 10, 5 and 5 fF before the core was drawn; those estimates left cells/core.spice, since lvs refuses ideal capacitors in a drawn cell's schematic and the extraction carries the real ones. The make targets that run on the schematic alone (branches, operating, crossings, loop-mc) run without wire loads in the core.
 
-Shift of the rows from the schematic to the extracted core (doc/extraction_shift.md): the phase margin falls by 4.1 degrees to 70.7 at worst and by 4.3 degrees at 70 uA, the undershoot rises by 38 mV to 271 mV and the overshoot by 20 mV to 193 mV, and the recovery after the light edge grows from 1.54 to 2.39 us at fast_hot with 100 pF. The fringe capacitance of the MIM arrays adds about 4.5 % to C1 and C2, and MF2's push, pull and q nodes, whose class-AB path carries the load step, gain 45 to 55 fF of wiring each; which of these moves the step rows most was not run apart. The quiescent current, start-up, dropout and supply rejection move by under 2 %, and the noise estimate rises by 9 uVrms to 160 uVrms. The errors after trim move by up to 2 mV either way, because the extraction renames and reorders the devices, so a seed draws another mismatch for each of them; the shift of a seed's error is not a shift of the circuit.
+Shift of the rows from the schematic to the extracted core (doc/extraction_shift.md): the phase margin falls by 6.0 degrees to 66.3 at 100 uA to 10 mA, by 7.2 degrees to 63.6 with no load, and by 11.2 degrees to 58.9 on the keeper row's worst seed; the undershoot rises by 47 mV to 252 mV and the overshoot by 25 mV to 203 mV, and the supply rejection falls by 3.1 dB to 27.2 dB. The fringe capacitance of the MIM arrays adds about 4.5 % to C1 and C2, and MF2's push, pull and q nodes, whose class-AB path carries the load step, gain wiring of their own; pg's 231 fF, most of it to vout and to MF2's nodes, is the largest. Which of these moves the step rows most was not run apart. The quiescent current, start-up, dropout and supply current with no load move by under 1 %, and the noise estimate rises by 16 uVrms to 172 uVrms. The errors after trim move by up to 1 mV either way, because the extraction renames and reorders the devices, so a seed draws another mismatch for each of them; the shift of a seed's error is not a shift of the circuit.
 
 ## Run time
 
