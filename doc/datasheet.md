@@ -119,7 +119,7 @@ The error rows hold |vout - 1.200 V| at 1 mA after the whole circuit has started
 
 One output LSB is about 2.7 mV at typical (two DAC units of 12.1 nA over gm1 of 18.2 uS, doubled by the divider). The DAC spans 17.0 mV either side at the input at slow_cold, where it is smallest, against the specification's 15 mV. The divider's mismatch is not trimmed and stays in the error after trim, with the rounding residual, the comparator's trip offset and the shift from calibration to regulation.
 
-The model (peakstep/model.py) predicts each seed's code and its error before and after trim from five quantities that block runs measure on the extracted core: the comparator's trip point, the five bit weights, the offset in regulation at 1 mA and the divider ratio. On the sixteen seeds of the sign-off run it finds the transistors' code on every seed and their error within 0.54 mV. `make spread` runs it on 200 seeds at each corner (doc/spread.csv). The error before trim is that of code 10000.
+The model (peakstep/model.py) predicts each seed's code and its error before and after trim from five quantities that block runs measure on the extracted core: the comparator's trip point, the five bit weights, the offset in regulation at 1 mA and the divider ratio. On the sixteen seeds of the sign-off run it finds the transistors' code on every seed and their error within 0.74 mV. `make spread` runs it on 200 seeds at each corner (doc/spread.csv). The error before trim is that of code 10000.
 
 | corner | before trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, transistors: worst (mV), signoff run | codes, model |
 |---|---|---|---|---|

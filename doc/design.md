@@ -100,11 +100,11 @@ The trip point includes the half unit, because cal switches it with the rest of 
     vout(c)  = (vref + offset + trip(c) - trip(10000)) / ratio
     error(c) = |vout(c) - 1.200 V|
 
-The error before trim is error(10000), and the error after trim is error at the searched code. The difference between the trip point at 10000 and the offset in regulation is the half unit together with the shift from calibration to regulation. On the model bench's seeds it lies between -0.8 and -1.9 mV at typical, -0.4 and -0.7 mV at slow_cold and -1.3 and -1.6 mV at fast_hot (cal_shift_mv), where half of bit 0 at the input is 0.5 to 0.8 mV.
+The error before trim is error(10000), and the error after trim is error at the searched code. The difference between the trip point at 10000 and the offset in regulation is the half unit together with the shift from calibration to regulation. On the model bench's seeds of `signoff run signoff/ldo.toml` it lies between -0.73 and -1.55 mV at typical, -0.63 and -0.99 mV at slow_cold and -1.72 and -2.08 mV at fast_hot (cal_shift_mv), where half of bit 0 at the input is 0.5 to 0.8 mV.
 
 Each trip point comes from a sweep in 1 mV steps over +-60 mV and a second in 10 uV steps over +-1.5 mV about the first crossing. cmp falls from 90 to 10 % of the supply within 46 uV (a scratch run on the extracted core, typical seed 1), so a coarse sweep alone misplaced the trip points by up to a tenth of an LSB (doc/notes/model_trip_resolution.md).
 
-The model bench (`model`, a command bench of signoff/ldo.toml) runs both block runs and the whole circuit's start-up for each seed and prints the differences of code and error. Its decks hold the same ldo instance first, and ngspice draws mismatch device by device in netlist order, so the three runs share one draw. Each prints the threshold shift (delvto) of the core's first transistor, and the bench fails if they differ. The bench's start-up runs also reproduce the start-up bench's runs of the same seeds, with the same codes and errors to five digits. In `signoff run signoff/ldo.toml` the model finds the transistors' code on every one of the 16 seeds, and the errors differ by 0.54 mV at worst (typical sample 10) against 1.5 mV. The model's error is the lower one on 15 of them. The transistors' error is read at the end of an 80 us start-up, and in the extracted start-up run of typical seed 1 (`make shift`, before en's synchronizer) vout was still falling by 4.5 uV a microsecond there and lay 0.44 mV above the operating point of the same code. The cause of that slow tail was not run apart.
+The model bench (`model`, a command bench of signoff/ldo.toml) runs both block runs and the whole circuit's start-up for each seed and prints the differences of code and error. Its decks hold the same ldo instance first, and ngspice draws mismatch device by device in netlist order, so the three runs share one draw. Each prints the threshold shift (delvto) of the core's first transistor, and the bench fails if they differ. The bench's start-up runs also reproduce the start-up bench's runs of the same seeds, with the same codes and errors to five digits. In `signoff run signoff/ldo.toml` the model finds the transistors' code on every one of the 16 seeds, and the errors differ by 0.74 mV at worst (fast_hot sample 1) against 1.5 mV. The model's error is the higher one on 12 of them; it was the lower one on 15 before the keeper, MF2's split pull device, its supply cancellation and the new C2, and which of them moved it was not run apart. The transistors' error is read at the end of an 80 us start-up, and in the extracted start-up run of typical seed 1 (`make shift`, before en's synchronizer) vout was still falling by 4.5 uV a microsecond there and lay 0.44 mV above the operating point of the same code. The cause of that slow tail was not run apart.
 
 `make spread` runs the block runs of seeds 1 to 200 at each corner and writes doc/spread.csv and doc/spread.png. It takes its headers and netlists from a two-seed run of the model bench and checks that its own seeds 1 and 2 give the same trip points. With code 10000 the worst seed is 16.5 to 17.1 mV from 1.200 V, and after trim 4.46 mV at typical, 4.39 mV at slow_cold and 5.38 mV at fast_hot, where the output LSB is largest. The codes found lie between 9 and 25.
 

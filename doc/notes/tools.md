@@ -24,3 +24,5 @@
 | OpenROAD 26Q2 | report_worst_slack takes no corner; with several corners in one session it reports only the worst over them | flow/timing.tcl loads one Liberty a session, and the flow bench runs it once for each corner |
 | sky130_fd_sc_hd | at 1.60 V the ss library at -40 C is slower than the one at 100 C (setup slack 996.15 against 996.68 ns on the first routed trim_sar), and at 1.95 V the ff library at -40 C gives the lower hold slack (0.209 against 0.222 ns) | the flow's corners are ss at -40 C, 1.60 V and ff at -40 C, 1.95 V |
 | ORFS | detailed routing leaves 5_route_drc.rpt empty when no violation is left | the flow bench counts its entries and requires the same count in the route step's metrics |
+| signoff sim | `--at iload=0` names the run folders iload_0.0, while a row's own point "0" gives iload_0 | peakstep/curves.py names the no-load run as signoff writes it for its `--at` |
+| signoff sim | `--at` replaces the loads of every row that the bench serves, so a row written for no load (supply_no_load) is judged at every load of a sweep and reads as missed in its log | `make light-load` ignores signoff's status, and its script reads the phase margins alone |
