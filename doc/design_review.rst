@@ -47,8 +47,8 @@ now. A row whose cover is not built says so.
      - moderate
      - MF2 is class AB in both directions, so neither current is set by its bias.
      - undershoot and overshoot rows at slow_cold and 20 pF. The mf2 block bench (make crossings)
-       measures 10.3 uA sourced and 6.1 uA sunk at slow_cold for a rail step of n1, short of the
-       50 uA. It stands in signoff/pending as mf2_step_current; the step rows are met.
+       measured 10.3 uA sourced and 6.1 uA sunk at slow_cold for a rail step of n1, short of the
+       50 uA; the target is now 6 uA each way (K3), met with 9.95 and 7.95 uA there.
    * - R5
      - Whole-circuit transients of 90 to 150 s make CI an hour on two cores.
      - serious on 2 cores
@@ -108,8 +108,10 @@ now. A row whose cover is not built says so.
        50 uA at fast_hot and 100 pF, and the light edge of the load step rang at 1.4 MHz.
      - serious
      - C1 doubled to 3.93 pF, near the Butterworth value at fast_hot and 60 uA. The first stage's
-       bias is unchanged. No keeper is built, so a minimum load of 25 uA remains at 100 pF.
-     - phase_margin_light (45 degrees at 70 uA, every corner, 20 and 100 pF); make light-load.
+       bias is unchanged. That left a minimum load of 25 uA at 100 pF, which the keeper of G1 and
+       K1 removes.
+     - phase_margin_light (45 degrees with no load and at 10, 30 and 70 uA, every corner, 20 and
+       100 pF); make light-load.
    * - L2
      - The held-code drift row ran at the typical process only, and its decks took vdd from the
        start-up body, so every corner's drift run was made at 1.8 V.

@@ -8,7 +8,7 @@ The compensation follows the third-order Butterworth placement of nested Miller 
     C2  = gm2e gm3 / (2 GBW (gm3 - gm2e))
     C1  = beta gm1 / GBW,  beta = 0.5
 
-The transconductances come from the operating bench (benches/operating.sp, an operating-point print at the end of a 20 us transient, code forced to 10000), run on the schematic by `make operating` at 100 uA and, for the light end, with no load (`signoff sim benches/schematic.toml operating --corner typical,slow_cold,fast_hot --schematic --samples 0 --at iload=0,100u`). gm1 is the A side of the input pair, gm2 the class-A stage, and gmf2 counts both MF2 paths through their 1:2 output mirrors, with the pull path's four units at full gm although the coupling capacitor passes about 0.95 of n1 to their gates. With no load the keeper is on, and its sink adds K times the sense finger's gm to the pass device's, with K of 100, 85 and 110 at typical, slow_cold and fast_hot (the note Light-load keeper). The simulated crossover, phase margin and gain margin are from the loop bench (Tian's method at fb) at 100 pF, `signoff sim signoff/ldo.toml loop --samples 0 --at iload=0,100u --at cload=100p`, with `--schematic` for the schematic's columns and without it on the extracted core.
+The transconductances come from the operating bench (benches/operating.sp, an operating-point print at the end of a 20 us transient, code forced to 10000), run on the schematic by `make operating` at 100 uA and, for the light end, with no load (`signoff sim benches/schematic.toml operating --corner typical,slow_cold,fast_hot --schematic --samples 0 --at iload=0,100u`). gm1 is the A side of the input pair, gm2 the class-A stage, and gmf2 counts both MF2 paths through their 1:2 output mirrors, with the pull path's four units at full gm, although the coupling capacitor passes only part of n1 to their gates (about 0.95 with the one unit of before; the share with four was not run). With no load the keeper is on, and its sink adds K times the sense finger's gm to the pass device's, with K of 100, 85 and 110 at typical, slow_cold and fast_hot (the note Light-load keeper). The simulated crossover, phase margin and gain margin are from the loop bench (Tian's method at fb) at 100 pF, `signoff sim signoff/ldo.toml loop --samples 0 --at iload=0,100u --at cload=100p`, with `--schematic` for the schematic's columns and without it on the extracted core.
 
 | quantity | typical | slow_cold | fast_hot |
 |---|---|---|---|
