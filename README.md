@@ -50,8 +50,8 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with 
 | worst setup slack, slow and fast Liberty, 5 % derate | 0 ns | 996.134 ns | slow | routed trim_sar |
 | worst hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.127 ns | fast | routed trim_sar |
 | violations after detailed routing, antenna violations | 0 | 0 | | routed trim_sar |
-| error before trim (code 10000), 200 seeds a corner, `make spread` | | SPREAD_BEFORE | SPREAD_BEFORE_AT | model on block runs, extracted core |
-| error after trim, 200 seeds a corner, `make spread` | 10 mV | SPREAD_AFTER | SPREAD_AFTER_AT | model on block runs, extracted core |
+| error before trim (code 10000), 200 seeds a corner, `make spread` | | 18.6 mV | fast_hot | model on block runs, extracted core |
+| error after trim, 200 seeds a corner, `make spread` | 10 mV | 6.04 mV | fast_hot | model on block runs, extracted core |
 | supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 27.2 dB | slow_cold, 100 pF | extracted core |
 | output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 172 uVrms | fast_hot | extracted core |
 | undershoot, both edges (stretch, missed) | 200 mV | 252 mV | fast_hot, 100 pF | extracted core |

@@ -123,9 +123,9 @@ The model (peakstep/model.py) predicts each seed's code and its error before and
 
 | corner | before trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, transistors: worst (mV), signoff run | codes, model |
 |---|---|---|---|---|
-| typical | 5.42 / 3.98 / 16.47 | 1.41 / 1.06 / 4.46 | 4.18 (ten seeds) | 10 to 23 |
-| slow_cold | 5.51 / 4.03 / 17.07 | 1.03 / 0.84 / 4.39 | 2.38 (three seeds) | 9 to 25 |
-| fast_hot | 5.37 / 3.92 / 16.69 | 1.89 / 1.22 / 5.38 | 2.01 (three seeds) | 11 to 22 |
+| typical | 5.12 / 3.93 / 18.32 | 1.33 / 1.06 / 5.33 | 3.76 (ten seeds) | 9 to 20 |
+| slow_cold | 5.03 / 3.79 / 17.69 | 1.07 / 0.81 / 4.29 | 1.11 (three seeds) | 7 to 21 |
+| fast_hot | 5.24 / 4.08 / 18.58 | 1.92 / 1.26 / 6.04 | 3.99 (three seeds) | 10 to 19 |
 
 ![trim codes and errors over 200 seeds a corner](spread.png)
 

@@ -106,13 +106,13 @@ Each trip point comes from a sweep in 1 mV steps over +-60 mV and a second in 10
 
 The model bench (`model`, a command bench of signoff/ldo.toml) runs both block runs and the whole circuit's start-up for each seed and prints the differences of code and error. Its decks hold the same ldo instance first, and ngspice draws mismatch device by device in netlist order, so the three runs share one draw. Each prints the threshold shift (delvto) of the core's first transistor, and the bench fails if they differ. The bench's start-up runs also reproduce the start-up bench's runs of the same seeds, with the same codes and errors to five digits. In `signoff run signoff/ldo.toml` the model finds the transistors' code on every one of the 16 seeds, and the errors differ by 0.74 mV at worst (fast_hot sample 1) against 1.5 mV. The model's error is the higher one on 12 of them; it was the lower one on 15 before the keeper, MF2's split pull device, its supply cancellation and the new C2, and which of them moved it was not run apart. The transistors' error is read at the end of an 80 us start-up, and in the extracted start-up run of typical seed 1 (`make shift`, before en's synchronizer) vout was still falling by 4.5 uV a microsecond there and lay 0.44 mV above the operating point of the same code. The cause of that slow tail was not run apart.
 
-`make spread` runs the block runs of seeds 1 to 200 at each corner and writes doc/spread.csv and doc/spread.png. It takes its headers and netlists from a two-seed run of the model bench and checks that its own seeds 1 and 2 give the same trip points. With code 10000 the worst seed is 16.5 to 17.1 mV from 1.200 V, and after trim 4.46 mV at typical, 4.39 mV at slow_cold and 5.38 mV at fast_hot, where the output LSB is largest. The codes found lie between 9 and 25.
+`make spread` runs the block runs of seeds 1 to 200 at each corner and writes doc/spread.csv and doc/spread.png. It takes its headers and netlists from a two-seed run of the model bench and checks that its own seeds 1 and 2 give the same trip points. With code 10000 the worst seed is 17.7 to 18.6 mV from 1.200 V, and after trim 5.33 mV at typical, 4.29 mV at slow_cold and 6.04 mV at fast_hot, where the output LSB is largest. The codes found lie between 7 and 21.
 
 | corner | error before trim, mean / sigma / worst (mV) | error after trim, mean / sigma / worst (mV) | codes |
 |---|---|---|---|
-| typical | 5.42 / 3.98 / 16.47 | 1.41 / 1.06 / 4.46 | 10 to 23 |
-| slow_cold | 5.51 / 4.03 / 17.07 | 1.03 / 0.84 / 4.39 | 9 to 25 |
-| fast_hot | 5.37 / 3.92 / 16.69 | 1.89 / 1.22 / 5.38 | 11 to 22 |
+| typical | 5.12 / 3.93 / 18.32 | 1.33 / 1.06 / 5.33 | 9 to 20 |
+| slow_cold | 5.03 / 3.79 / 17.69 | 1.07 / 0.81 / 4.29 | 7 to 21 |
+| fast_hot | 5.24 / 4.08 / 18.58 | 1.92 / 1.26 / 6.04 | 10 to 19 |
 
 ![trim codes and errors over 200 seeds](spread.png)
 
