@@ -57,7 +57,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree, with 
 | undershoot, both edges (stretch, missed) | 200 mV | 252 mV | fast_hot, 100 pF | extracted core |
 | overshoot, both edges (stretch, missed) | 200 mV | 203 mV | fast_hot, 20 pF | extracted core |
 
-The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, and the supply current with no load, are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted core), and the regulator has no minimum load. The gain margin with no load and 100 pF is the thin figure, 3.9 dB at fast_hot (doc/design.md, Load range). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
+The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, and the supply current with no load, are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted core), and the regulator has no minimum load. The gain margin with no load and 100 pF is the thin figure: 3.9 dB at fast_hot on the nominal devices (the loop script of phase_margin_light, `signoff run signoff/ldo.toml`, extracted core) and 3.6 dB at worst on three seeds (`make light-load`, extracted core); it has no row (doc/design.md, Load range). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
 The model's rows compare its prediction with the same seed's start-up on the extracted core, and the spread's figures come from doc/spread.csv (`make spread`, outside CI); doc/design.md describes both. The slacks and violations come from the kit's stock OpenROAD flow on sky130_fd_sc_hd, run by the flow bench, with the slow Liberty at ss, -40 C, 1.60 V and the fast one at ff, -40 C, 1.95 V. What is not met stands in signoff/pending, and CI prints that list.
 

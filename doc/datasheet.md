@@ -209,7 +209,7 @@ The core is drawn by layout/core.tcl in Magic from the kit's device generators, 
 
 ## Limitations
 
-- The gain margin with no load and 100 pF is 3.9 dB at fast_hot and 3.6 dB at worst on three seeds (Light load); it has no row.
+- The gain margin with no load and 100 pF is 3.9 dB at fast_hot on the nominal devices (signoff run) and 3.6 dB at worst on three seeds (`make light-load`), both on the extracted core (Light load); it has no row.
 - The load step keeps 48 mV of its 300 mV undershoot limit at fast_hot with 100 pF, and misses the 200 mV aimed at by the project's stretch rows, undershoot_target by 52 mV and overshoot_target by 3 mV (signoff/pending).
 - The core is 215.2 um wide, over the 200 um planned (signoff/pending).
 - The kit's netlists of sky130_fd_sc_hd give no junction areas, so ctrl's cells are simulated without them.

@@ -47,7 +47,7 @@ T is 40.7, 51.5 and 64.0 uA at slow_cold, typical and fast_hot, and three deviat
 | slow_cold | 0 uA | 0 uA | 28.6 uA |
 | fast_hot | 0 uA | 0 uA | 39.3 uA |
 
-The supply current with no load is the project's row supply_no_load (at most 60 uA, the loop bench's supply at no load and 100 pF). The gain margin with no load and 100 pF is the thinner figure: 3.9 dB at fast_hot and 3.6 dB at worst on the seeds, against 8 dB and more from 100 uA up. It has no row (doc/notes/c1_gain_margin.md).
+The supply current with no load is the project's row supply_no_load (at most 60 uA, the loop bench's supply at no load and 100 pF). The gain margin with no load and 100 pF is the thinner figure: 3.9 dB at fast_hot on the nominal devices (the loop script of phase_margin_light, `signoff run signoff/ldo.toml`, extracted core) and 3.6 dB at worst on three seeds (`make light-load`, extracted core), against 8 dB and more from 100 uA up. It has no row (doc/notes/c1_gain_margin.md).
 
 ## Blocks
 
