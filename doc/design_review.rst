@@ -212,7 +212,9 @@ now. A row whose cover is not built says so.
      - T is 40.7 to 64.0 uA over the corners and spans 28.0 to 79.7 uA at three deviations over
        16 seeds, above the bare loop's 20 to 30 uA at C1 of 3.93 pF and under 100 uA. The
        sense finger's drain is set by a diode at L 0.3 against DIBL, K near 100 is mostly in a
-       PMOS copy, and the mirror node stays at 0.127 to 0.128 pF at the crossings (doc/notes/keeper.md). The
+       PMOS copy, and the mirror node stays at 0.127 to 0.128 pF at the crossings (doc/notes/keeper.md); over 16
+       seeds it reaches 0.131 pF and the added current 0.544 uA, listed as keeper_seeds in
+       signoff/pending. The
        rejection was restored by pg's tracking of vin, not by C1.
      - phase_margin_keeper (no load and 52 uA, three seeds at every corner, 20 and 100 pF);
        `make light-load` on a 2 uA grid from 0.4 T to 1.5 T, which prints 0 uA at every corner;

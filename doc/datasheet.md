@@ -171,7 +171,7 @@ Below 100 uA the output pole gm3/CL falls with the pass current while the crosso
 | phase margin with no load, 100 pF (deg) | 63.6 | 65.5 | 66.6 | phase_margin_light, signoff run, extracted core |
 | gain margin with no load, 100 pF (dB) | 5.3 | 4.5 | 3.9 | the same runs' loop script |
 
-`make light-load` sweeps the loop bench on the extracted core at 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and on a 2 uA grid from 0.4 to 1.5 times the nominal threshold of 52 uA, on the nominal devices and on three seeds, and keeps at least 63.6 degrees on the nominal devices and 58.9 degrees on the seeds. Over 16 seeds the threshold spans 28.0 to 79.7 uA at three deviations, above the 20 to 30 uA that the loop needs on the pass device alone and under 100 uA, so the quiescent row and the trim at 1 mA see only the reference. The gain margin with no load and 100 pF, 3.6 dB at worst over the seeds, is the loop's thinnest figure; from 100 uA up it is 8 dB or more.
+`make light-load` sweeps the loop bench on the extracted core at 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and on a 2 uA grid from 0.4 to 1.5 times the nominal threshold of 52 uA, on the nominal devices and on three seeds, and keeps at least 63.6 degrees on the nominal devices and 58.9 degrees on the seeds. Over 16 seeds at each corner (keeper block bench, schematic, design notes, Load range) the threshold spans 28.0 to 79.7 uA at three deviations, above the 20 to 30 uA that the loop needs on the pass device alone and under 100 uA, so the quiescent row and the trim at 1 mA see only the reference. The gain margin with no load and 100 pF, 3.6 dB at worst over the seeds, is the loop's thinnest figure; from 100 uA up it is 8 dB or more.
 
 ## Load step
 

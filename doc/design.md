@@ -37,7 +37,7 @@ The supply rejection at 100 kHz follows the loop gain there and the part of vin 
 
 Below 100 uA the output pole gm3/CL keeps falling with the pass current while the crossover stays, and on the pass device alone the loop kept 45 degrees only down to 30 uA with 100 pF at fast_hot on the extracted core, with -87 degrees with no load. The keeper (cells/keeper.spice, the sense finger in cells/pass.spice) holds the pass current up below its threshold T: a finger of the pass array samples the pass current into sense, a reference of 0.46 to 0.48 uA from nb takes it, and K times the shortfall, K near 100, is sunk from vout, so that with no load the pass device carries about half of T. Above T the sense node rises to vin, the finger carries just the reference, and the keeper costs that reference alone at 100 uA, at 1 mA where the trim is judged, and at 10 mA. The note Light-load keeper has its sizes and block figures.
 
-T is 40.7, 51.5 and 64.0 uA at slow_cold, typical and fast_hot, and three deviations over 16 seeds span 28.0 to 79.7 uA (keeper block bench, schematic). Its window: above the bare loop's minimum load at C1 of 3.93 pF, 20 to 30 uA with 100 pF on the extracted core, and under the 100 uA of the quiescent row. The sign-off rows phase_margin_keeper (no load and 52 uA, three seeds at every corner) and phase_margin_light (0, 10, 30 and 70 uA at every corner) hold 45 degrees with 20 and 100 pF.
+T is 40.7, 51.5 and 64.0 uA at slow_cold, typical and fast_hot, and three deviations over 16 seeds span 28.0 to 79.7 uA (the keeper block bench on the schematic over 16 seeds at each corner, from a scratch copy of benches/schematic.toml whose keeper rows carry samples = 16 (`signoff sim COPY keeper --corner typical,slow_cold,fast_hot --samples 16 --schematic`; no make target runs it)). On those 48 seeds the keeper adds up to 0.544 uA at 100 uA and at 10 mA (fast_hot sample 15), over the 0.5 uA aimed at on 13 of them, and the mirror node reaches 0.131 pF (fast_hot sample 6) against about 0.13 pF; both stand in signoff/pending as keeper_seeds. Its window: above the bare loop's minimum load at C1 of 3.93 pF, 20 to 30 uA with 100 pF on the extracted core, and under the 100 uA of the quiescent row. The sign-off rows phase_margin_keeper (no load and 52 uA, three seeds at every corner) and phase_margin_light (0, 10, 30 and 70 uA at every corner) hold 45 degrees with 20 and 100 pF.
 
 `make light-load` sweeps the loop bench at each corner and both load capacitances over 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and a 2 uA grid from 0.4 T to 1.5 T of the nominal 52 uA, and prints the lowest load from which every heavier load of the sweep keeps 45 degrees. On the extracted core it gives 0 uA at every corner and load capacitance, with 63.6 degrees at worst on the nominal devices (slow_cold, 100 pF, no load; 63.6 degrees at 42 uA as well) and 58.9 degrees on the three seeds of phase_margin_keeper at each grid point (slow_cold, 100 pF, no load, sample 2). Before C2 was placed again, with 2.11 pF, the same sweep gave 0 uA as well, with 67.6 and 61.4 degrees. The regulator has no minimum load.
 

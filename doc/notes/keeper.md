@@ -44,10 +44,10 @@ From benches/blocks/keeper.sp on the schematic, vout held at 1.2 V, pg swept. T 
 | mirror node with no load (pF) | 0.127 | 0.127 | 0.128 |
 | mirror pole with no load (MHz) | 50 | 53 | 55 |
 
-Over 16 mismatch seeds T has a standard deviation of 8.7 % at typical, 10.9 % at slow_cold and 7.5 % at fast_hot, mostly from the sense finger. Three deviations either side span 28.0 µA at slow_cold to 79.7 µA at fast_hot, which is 0.54 to 1.55 times the typical value. Ik spreads by 6 to 7 %, mostly from the bias cell's own mirrors, and reaches 0.54 µA on the worst of those seeds although it stays under 0.5 µA at every corner. The no-load pass current spreads by 6 to 9 %.
+Over 16 mismatch seeds (the keeper block bench on the schematic over 16 seeds at each corner, from a scratch copy of benches/schematic.toml whose keeper rows carry samples = 16 (`signoff sim COPY keeper --corner typical,slow_cold,fast_hot --samples 16 --schematic`; no make target runs it)) T has a standard deviation of 8.7 % at typical, 10.9 % at slow_cold and 7.5 % at fast_hot, mostly from the sense finger. Three deviations either side span 28.0 µA at slow_cold to 79.7 µA at fast_hot, which is 0.54 to 1.55 times the typical value. Ik spreads by 6 to 7 %, mostly from the bias cell's own mirrors, and reaches 0.542 µA on the worst of those seeds (fast_hot sample 15) although it stays under 0.5 µA at every corner; the keeper's added current at 100 µA and 10 mA is over 0.5 µA on 13 of the 48 seeds, 0.544 µA at worst, and the mirror node reaches 0.131 pF on the worst seed. Both stand in signoff/pending as keeper_seeds. A larger reference unit, or Ik set a few percent lower, would take the added current under 0.5 µA on the seeds at the cost of T's nominal value; neither was run. The no-load pass current spreads by 6 to 9 %.
 
-The whole regulator draws 28.0, 33.4 and 38.6 µA with a 10 nA load at slow_cold, typical and fast_hot, and 8.93 µA less load at 100 µA and typical, against 8.45 µA before the keeper.
+The whole regulator draws 28.6, 34.0 and 39.3 µA with no load at slow_cold, typical and fast_hot (supply_no_load, `signoff run signoff/ldo.toml`, extracted core), and 9.59 µA less load at 100 µA and typical (the quiescent row of the same run), against 8.47 µA in the sign-off run before this work, which added the keeper's reference, MF2's split pull and the supply cancellation; their shares were not run apart.
 
 ## Loop
 
-With the keeper the loop bench gives at least 72.9° from no load to 10 mA at every corner with 20 and 100 pF, against a bare loop that lost its margin below 20 to 25 µA at 100 pF. The gain margin is the thinner figure. With 100 pF it is 4.6 dB with no load and 4.7 dB just below T at fast_hot, and 3.4 dB at worst over 16 seeds, where the loop keeps 8.2 dB at 70 µA. With 20 pF it stays above 14 dB.
+With the keeper the loop keeps at least 63.6° from no load to 70 µA and 66.3° from 100 µA to 10 mA at every corner with 20 and 100 pF on the nominal devices, and 58.9° on three seeds at no load and at T (phase_margin_light, phase_margin and phase_margin_keeper of `signoff run signoff/ldo.toml`, extracted core), against a bare loop that lost its margin below 20 to 25 µA at 100 pF. The gain margin is the thinner figure: with 100 pF and no load it is 3.9 dB at fast_hot on the nominal devices (the loop script of the same run) and 3.6 dB at worst on three seeds (`make light-load`, extracted core), and 8 dB or more from 100 µA up.
