@@ -1,5 +1,6 @@
 * branch currents of the whole regulator at 100 uA, calibration clock stopped after ready
 * Probes devices inside the core, so it runs on the schematic only (make branches).
+.include steady_supply.inc
 .include whole_circuit.inc
 
 .param iload=100u cload=100p

@@ -1,4 +1,5 @@
 * quiescent current of the whole regulator at 100 uA, calibration clock stopped after ready
+.include steady_supply.inc
 .include whole_circuit.inc
 
 * 55 clock pulses, stopped after ready at about 51 us

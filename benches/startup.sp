@@ -1,4 +1,5 @@
 * enable, calibration and start-up of the whole regulator with its logic
+.include steady_supply.inc
 .include whole_circuit.inc
 
 .param iload=1m cload=100p

@@ -1,23 +1,19 @@
-* supply, reference, clock, enable and load of the whole regulator with its logic
-* Decks set vdd, iload, cload and clock_pulses (0 keeps the clock running).
+* reference, clock and load of the whole regulator with its logic
+* Decks set vdd, iload, cload and clock_pulses (0 keeps the clock running), and drive sup and en,
+* most through benches/steady_supply.inc.
 .include ../cells/ldo.spice
 .include trim_logic.inc
 
-.param enable_at=2.2u
-
 * supply and references
-Vsup sup 0 {vdd}
 Rsup sup vin 0.1
 Vrefs refs 0 0.6
 Rref refs vref 10k
 Ibias vin ibias 1u
 
-* 1 MHz calibration clock, en held low over two rising edges
+* 1 MHz calibration clock
 Vclock clock_source 0 pulse(0 {vdd} 0.5u 20n 20n 480n 1u {clock_pulses})
 Rclock clock_source clk 1k
 Cclock clk 0 5f
-Venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+20n} {vdd})
-Renable enable_source en 1k
 Cenable en 0 5f
 
 Xldo vin 0 vout vref ibias cal eq trim0 trim1 trim2 trim3 trim4 cmp ldo

@@ -1,5 +1,5 @@
 * class-ab feedforward stage from n1 into the pass gate
-.subckt mf2 vin vss n1 ta pg cal cal_b nb
+.subckt mf2 vin vss n1 ta pg cal cal_b pb nb
 
 * push, unbounded as n1 rises
 XMi push n1 foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one ea1 load unit, 0.25 uA at the balanced n1
@@ -64,5 +64,37 @@ XMsp push cal_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 XMif foot cal_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle currents move by under 1 % with it in
 XMsn pull cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsq q cal_b qr vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsquiet quiet cal_b qr vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ quiet starts at vss on a supply ramp
+
+* quiet and q lifted back to qr
+* The ties pull q and quiet down fast but lift them at only about 0.15 nA, so after a rise of the
+* supply both sit far below qr and the cancellation copies fight the pull pair at pg. quiet moves with
+* the supply and not with the loop, so its copy current tells a supply step from a load step, and
+* both nodes are lifted together while it exceeds four units. The lift stops at two units, near qr.
+XMls sensed quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one cancellation unit, 62 nA at rest
+XMlr1 sensed nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
+XMlr2 hyst nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two more until the lift runs, 50 mV of dead zone
+XMlh sensed lift_b hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMlk sensed sensed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds sensed near XMli's threshold, so the lift stops within 0.1 us
+XMli lift_b sensed vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten times XMlk's width over length
+XMlu lift_b pb vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one pb unit, drawn only while lifting; 0.125 uA let quiet overshoot qr by 0.28 V
+XMlc lift pb vin vin sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.125 uA shared, 0.3 V in about 1 us
+XMlq quiet lift_b lift vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l 1 for its leakage at 85 C, which the ties would turn into 50 mV
+XMlp q lift_b lift vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* push on a rise of the supply
+* Out of dropout n1 sits at its low rail, so the loop cannot lift pg as fast as vin returns and the
+* pass device, still fully on, carries vout up with vin. The rise's displacement current through
+* XCrise, mirrored four times and taken from push, drives the push pair directly. The copies' rest
+* current goes to XMrs and never reaches push, since XMrp conducts only once they exceed it.
+XCrise rise vin sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, 0.35 uA at 0.35 V/us
+XMrb rise pb vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ holds rise near conduction, 25 to 50 nA
+XMrd rise rise vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrc1 boost rise vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrc2 boost rise vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrc3 boost rise vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrc4 boost rise vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrs boost pb vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one pb unit, 0.5 uA, above the copies' rest current
+XMrp push nb boost vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while boost sits near vin
 
 .ends mf2

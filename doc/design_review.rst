@@ -5,7 +5,8 @@ The plan was reviewed once before design work, and a second set of cases was rea
 The first landing was then reviewed on its netlists and waveforms (rows L1 to L4 and P1 to P5).
 Rows M1 and M2 are cases in trim_sar that no RTL simulation shows, met while its bench was built.
 Rows G1 and K1 to K5 are the findings of the design review on the landed regulator and on the
-plan's sections for the work beyond the specification.
+plan's sections for the work beyond the specification. Rows N6 and N7 come from the review of the
+regulator with every block drawn, on a power-on from a supply ramp and a sag of the supply.
 Each row gives the failing case, its severity, the fix or the reason for none, and what covers it
 now. A row whose cover is not built says so.
 
@@ -259,3 +260,26 @@ now. A row whose cover is not built says so.
        plate, which keeps 11 mV of pg's margin.
      - pass_gate_13m of signoff/pass.toml (0.365 V at slow_cold and -40 C, with 1.11 ohm of
        supply wiring left to the floor); the dropout row of signoff/ldo.toml with those resistors.
+   * - N6
+     - The regulator does not power on from a supply ramp with en tied to vin: quiet starts at vss
+       on its capacitor, climbs through its tie at about 0.35 mV/us, and its eight cancellation
+       units hold pg at vin, so vout is 0 V 100 us after a 20 us ramp at every corner.
+     - serious
+     - quiet is reset to qr in calibration, as q is, and both are lifted from below while quiet's
+       cancellation unit carries more than four units; every node held by a capacitor and a weak
+       tie was checked (doc/notes/held_nodes.md).
+     - power_on and power_on_ready (vin from 0 V in 20 us, en tied to vin, 1 mA, 100 pF, every
+       corner, every leaf extracted): 1.41 mV at worst, slow_cold.
+   * - N7
+     - A sag of the supply leaves q and quiet 0.16 to 0.39 V below qr after it returns, since
+       their ties lift them at about 0.15 nA, and the cancellation units then fight the pull pair:
+       vout 1.18 % low 10 us after a 20 us sag to 1.30 V at slow_cold and 10 mA. Out of dropout
+       the pass device carries vout up with vin while n1 sits at its rail (251 mV over).
+     - serious
+     - The lift of N6 brings both back within about 1 us (q is left up to 0.14 V above qr by
+       n1's coupling, listed as held_q_above); a rise of vin drives MF2's push pair through a
+       capacitor and a rectified mirror, so pg follows vin out of dropout
+       (doc/notes/dropout_return.md).
+     - supply_sag and supply_sag_overshoot (1 and 10 mA, 100 pF, every corner): 0.42 % and
+       211 mV at worst, slow_cold, 10 mA; the planted fault fault_quiet_lift (the lift switch
+       of quiet drawn 10 um long) fails supply_sag.

@@ -109,11 +109,14 @@ set pl sky130_fd_pr__pfet_01v8_lvt
 
 # tracks of each channel, top down
 set NETS(N) {vss mid n1 ta push foot pull pg g2 nb qr ref tie eq cbn cal_b cal fb inp vref n1c
+             sensed hyst lift_b rise boost
              dref sh s0 s1 s2 s3 s4 trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4}
-set NETS(P) {vin tail pb ta inp vref n1 mid g2 push pg pull q qr tie quiet ref dref eq_b cbn cal cal_b fb n1c}
-set NETS(C) {vout cbn n1c pg q quiet vss}
+set NETS(P) {vin tail pb ta inp vref n1 mid g2 push pg pull q qr tie quiet ref dref eq_b cbn cal cal_b fb n1c
+             sensed lift_b lift rise boost}
+set NETS(C) {vout cbn n1c pg q quiet vss vin rise}
 # nets that more than one channel holds, on the spine from x = 1 um
-set SPINE {ta inp vref n1 mid g2 push pg pull qr tie ref dref cbn cal cal_b fb n1c q quiet vss}
+set SPINE {ta inp vref n1 mid g2 push pg pull qr tie ref dref cbn cal cal_b fb n1c q quiet vss
+           sensed lift_b rise boost vin}
 set x0 [expr {1.0 + 0.7 * [llength $SPINE] + 2.0}]
 
 # channel N at the bottom
@@ -146,6 +149,17 @@ lassign [row N $x0 $yb [list \
     [list Xqs  $nf 1 4 qr nb vss] \
     [list Xr   $nf 1 4 ref nb vss] \
     [list Xqi  $nf 0.5 20 tie nb vss] \
+    [list Xlr1 $nf 1 8 sensed nb vss] \
+    [list Xlr2 $nf 1 8 hyst nb vss] \
+    [list Xlh  $nf 0.42 0.15 sensed lift_b hyst] \
+    [list Xlk  $nf 0.42 4 sensed sensed vss] \
+    [list Xli  $nf 1 1 lift_b sensed vss] \
+    [list Xrd  $nl 1 2 rise rise vss] \
+    [list Xrc1 $nl 1 2 boost rise vss] \
+    [list Xrc2 $nl 1 2 boost rise vss] \
+    [list Xrc3 $nl 1 2 boost rise vss] \
+    [list Xrc4 $nl 1 2 boost rise vss] \
+    [list Xrp  $nl 1 0.5 push nb boost] \
     [list Xen  $nf 0.42 0.15 n1 eq ta] \
     [list Xcnn $nf 0.42 0.15 cbn cal_b n1] \
     [list Xctn $nf 0.42 0.15 cbn cal ta] \
@@ -221,6 +235,14 @@ lassign [row P $x0 $yb [list \
     [list Xctp $pf 0.42 0.15 cbn cal_b ta] \
     [list Xsp  $pf 0.42 0.15 push cal_b vin] \
     [list Xsq  $pf 0.42 0.15 q cal_b qr] \
+    [list Xsquiet $pf 0.42 0.15 quiet cal_b qr] \
+    [list Xls  $pl 1 1 sensed quiet vin] \
+    [list Xlu  $pf 2 4 lift_b pb vin] \
+    [list Xlc  $pf 1 8 lift pb vin] \
+    [list Xlq  $pf 0.42 1 quiet lift_b lift] \
+    [list Xlp  $pf 0.42 1 q lift_b lift] \
+    [list Xrb  $pf 0.5 20 rise pb vin] \
+    [list Xrs  $pf 2 4 boost pb vin] \
     [list Xsfbp $pf 1 0.15 fb cal inp] \
     [list Xsrefp $pf 1 0.15 vref cal_b inp] \
     [list Xsc1p $pf 1 0.15 n1c cal n1] \
@@ -243,6 +265,8 @@ set xc [cap XC2 18 2 [expr {$xc + 2.0}] $yc pg vout]
 # since quiet's track is the lowest that reaches it and the plate's substrate capacitance is welcome there
 set xc [cap XCb 10 1 [expr {$xc + 2.0}] $yc q cbn]
 set xc [cap XCquiet 10 1 [expr {$xc + 2.0}] $yc vss quiet]
+# the supply-rise capacitor, top plate on rise, the side whose parasitic counts
+set xc [cap XCrise 22 1 [expr {$xc + 2.0}] $yc rise vin]
 
 # the DAC right of the rows, items {drain gate}: bit 0 in the middle with the ninth diode below it
 # and the half unit above it, then the other bits and eight diodes in mirrored pairs, a dummy at

@@ -2,7 +2,7 @@
 
 ngspice draws mismatch device by device in the order of the netlist, so every deck written here
 keeps one seed's draw: the header, the cells from the sign-off netlist, the top level, then the
-stimulus of benches/whole_circuit.inc with Xldo as its first device that draws. What follows Xldo
+stimulus of benches/steady_supply.inc and whole_circuit.inc with Xldo as its first device that draws. What follows Xldo
 (the logic, or the sources that replace it) carries no random parameter.
 """
 
@@ -33,7 +33,8 @@ def circuit(netlist=None, logic=True):
 
 def stimulus(iload="1m", cload="100p"):
     parameters = f".param iload={iload} cload={cload}\n.param clock_pulses=0\n"
-    return parameters + without_includes((ROOT / "benches" / "whole_circuit.inc").read_text())
+    return parameters + "\n".join(without_includes((ROOT / "benches" / name).read_text())
+                                   for name in ("steady_supply.inc", "whole_circuit.inc"))
 
 
 def header(temperature=None, seed=None, text=None):

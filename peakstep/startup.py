@@ -6,7 +6,7 @@ from pathlib import Path
 from peakstep.measure import MeasureError, command, read_rows, window_average
 
 TARGET = 1.2
-ENABLE_AT = 2.2e-6  # enable_at of benches/whole_circuit.inc
+ENABLE_AT = 2.2e-6  # enable_at of benches/steady_supply.inc
 BAND = 0.01
 SETTLED_WINDOW = 2e-6
 COLUMNS = ("vout", "ready", "cal", "trim0", "trim1", "trim2", "trim3", "trim4")
@@ -16,6 +16,10 @@ def read_waveform(path):
     """One dictionary a row of wrdata output, which holds a time and a value for each of the columns."""
     return [{"time": words[0]} | {name: words[2 * k + 1] for k, name in enumerate(COLUMNS)}
             for words in read_rows(path, 2 * len(COLUMNS))]
+
+
+def held_code(row, vdd):
+    return sum(1 << bit for bit in range(5) if row[f"trim{bit}"] > vdd / 2)
 
 
 def figures(rows, vdd, enable_at=ENABLE_AT):
@@ -29,7 +33,7 @@ def figures(rows, vdd, enable_at=ENABLE_AT):
     outside = [row["time"] for row in rows if row["time"] >= enable_at and abs(row["vout"] - final) > BAND * final]
     if outside and outside[-1] > stop - SETTLED_WINDOW:
         raise MeasureError("vout has not settled within 1 % at the end of the run")
-    code = sum(1 << bit for bit in range(5) if rows[-1][f"trim{bit}"] > vdd / 2)
+    code = held_code(rows[-1], vdd)
     return {
         "ready_us": 1e6 * ((outside[-1] if outside else enable_at) - enable_at),
         "error_mv": 1e3 * abs(final - TARGET),

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from peakstep import butterworth, decks, drift, lightload, loopgain, shift, startup, step
+from peakstep import butterworth, decks, drift, lightload, loopgain, power_on, sag, shift, startup, step
 from peakstep import measure
 from peakstep.measure import MeasureError
 
@@ -181,6 +181,93 @@ def test_startup_missing_and_garbled_input(tmp_path):
         row["cal"] = 1.8
     with pytest.raises(MeasureError):
         startup.figures(rows, vdd=1.8)
+
+
+# power-on from a supply ramp
+
+def power_on_rows(code, late, ready_until=None, vdd=1.8):
+    """vout settled at 1.2 V from 60 us, late (time, vout) points after it, ready high from 62 us until ready_until."""
+    rows = []
+    for n in range(1231):
+        time = n * 0.1e-6
+        vout = 0.0 if time < 55e-6 else 1.2 * min(1.0, (time - 55e-6) / 5e-6)
+        for start, value in late:
+            if time >= start:
+                vout = value
+        high = time >= 62e-6 and (ready_until is None or time < ready_until)
+        row = {"time": time, "vout": vout, "ready": vdd if high else 0.0, "cal": 0.0 if high else vdd}
+        row |= {f"trim{bit}": vdd if code >> bit & 1 else 0.0 for bit in range(5)}
+        rows.append(row)
+    return rows
+
+
+def test_power_on_known_answer():
+    result = power_on.figures(power_on_rows(17, [(100e-6, 1.2034)]), vdd=1.8)
+    assert result["ready"] == 1
+    assert result["code"] == 17
+    assert result["error_mv"] == pytest.approx(3.4, abs=1e-6)
+    assert result["ready_us"] == pytest.approx(62 - 21, abs=0.11)
+    assert power_on.figures(power_on_rows(17, [(100e-6, 1.1966)]), vdd=1.8)["error_mv"] == pytest.approx(3.4, abs=1e-6)
+
+
+def test_power_on_worst_of_its_window_in_both_orders():
+    # the last microsecond before 121 us holds 1.205 V and 1.192 V, in either order
+    for late in ([(120.2e-6, 1.205), (120.6e-6, 1.192)], [(120.2e-6, 1.192), (120.6e-6, 1.205)]):
+        assert power_on.figures(power_on_rows(16, late), vdd=1.8)["error_mv"] == pytest.approx(8, abs=1e-6)
+
+
+def test_power_on_ready_that_falls_or_never_rises():
+    assert power_on.figures(power_on_rows(16, [], ready_until=120.5e-6), vdd=1.8)["ready"] == 0
+    rows = power_on_rows(16, [], ready_until=0)
+    result = power_on.figures(rows, vdd=1.8)
+    assert result["ready"] == 0
+    assert "ready_us" not in result
+
+
+def test_power_on_missing_short_and_garbled_input(tmp_path):
+    assert run_module("peakstep.power_on", tmp_path).returncode == 1
+    (tmp_path / "power_on_wave.txt").write_text("0 0 0 0\n")
+    assert run_module("peakstep.power_on", tmp_path).returncode == 1
+    with pytest.raises(MeasureError):
+        power_on.figures(power_on_rows(16, [])[:1000], vdd=1.8)
+
+
+# supply sag
+
+def sag_waveform(late):
+    """vout at 1.2 V, down to 1.1 V in the sag, 1.35 V at the return, then late (time, vout) points."""
+    points = [(0, 1.2), (10e-6, 1.2), (11e-6, 1.1), (31e-6, 1.1), (32e-6, 1.35), (33e-6, 1.2)]
+    samples = piecewise(points + [(62e-6, 1.2)], stop=62e-6, spacing=10e-9)
+    for start, value in late:
+        samples = [(time, value if time >= start else level) for time, level in samples]
+    return samples
+
+
+def test_sag_known_answer():
+    result = sag.figures(sag_waveform([(50e-6, 1.206)]))
+    assert result["overshoot_mv"] == pytest.approx(150, abs=0.01)
+    assert result["dip_mv"] == pytest.approx(100, abs=0.01)
+    assert result["error_pct"] == pytest.approx(0.5, abs=1e-6)
+    assert result["vout_before_v"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_sag_error_counts_only_from_ten_us_after_the_return():
+    # 1.17 V from 41 us is before 10 us after the return (42 us) and does not count; 1.19 V from 41.99 us does
+    result = sag.figures(sag_waveform([(41e-6, 1.17), (41.99e-6, 1.19)]))
+    assert result["error_pct"] == pytest.approx(100 * 0.01 / 1.2, abs=1e-6)
+
+
+def test_sag_worst_in_both_orders():
+    for late in ([(45e-6, 1.209), (55e-6, 1.195)], [(45e-6, 1.195), (55e-6, 1.209)]):
+        assert sag.figures(sag_waveform(late))["error_pct"] == pytest.approx(0.75, abs=1e-6)
+
+
+def test_sag_missing_short_and_garbled_input(tmp_path):
+    assert run_module("peakstep.sag", tmp_path).returncode == 1
+    (tmp_path / "supply_sag_vout.txt").write_text("0 1.2\n1e-6 nan\n")
+    assert run_module("peakstep.sag", tmp_path).returncode == 1
+    (tmp_path / "supply_sag_vout.txt").write_text("0 1.2\n40e-6 1.2\n")
+    assert run_module("peakstep.sag", tmp_path).returncode == 1
 
 
 # butterworth placement

@@ -28,7 +28,7 @@ Vcal_b cal_b_drive 0 pwl(0 {vdd} 20u {vdd} 20.05u 0)
 Rcal cal_drive cal 1k
 Rcal_b cal_b_drive cal_b 1k
 
-Xmf2 vin 0 n1 ta pg_drive cal cal_b nb mf2
+Xmf2 vin 0 n1 ta pg_drive cal cal_b pb nb mf2
 Vdrive pg_drive pg 0
 
 * pass gate with vout held

@@ -34,6 +34,9 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 63.2 deg | slow_cold, no load, 100 pF | extracted leaves |
 | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner | 45 deg | 61.1 deg | slow_cold, no load, 100 pF, sample 3 | extracted leaves |
 | supply current with no load, 100 pF | 60 uA | 39.4 uA | fast_hot | extracted leaves |
+| error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 1.41 mV | slow_cold | extracted leaves |
+| error from 10 us after vin returns from 20 us at 1.30 V, code held, 1 and 10 mA, 100 pF | 1 % | 0.42 % | slow_cold, 10 mA | extracted leaves |
+| rise of vout above its level before that sag | 300 mV | 211 mV | slow_cold, 10 mA | extracted leaves |
 | undershoot, both edges | 300 mV | 274 mV | fast_hot, 100 pF | extracted leaves |
 | overshoot, both edges | 300 mV | 205 mV | fast_hot, 20 pF | extracted leaves |
 | undershoot, three seeds at slow_cold and fast_hot | 300 mV | 283 mV | fast_hot, 100 pF, sample 1 | extracted leaves |
@@ -62,7 +65,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | undershoot, both edges (stretch, missed) | 200 mV | 274 mV | fast_hot, 100 pF | extracted leaves |
 | overshoot, both edges (stretch, missed) | 200 mV | 205 mV | fast_hot, 20 pF | extracted leaves |
 
-The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the supply current with no load, and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. The gain margin with 100 pF is the thin figure: 3.3 dB with no load at fast_hot on the nominal devices (the loop script of phase_margin_light, `signoff run signoff/ldo.toml`), 3.1 dB with no load on three seeds, and 2.4 dB at worst over the seeds of `make light-load`, at fast_hot and 48 uA, near that seed's threshold, all with every leaf extracted; it has no row (doc/design.md, Load range). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
+The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the supply current with no load, the power-on from a supply ramp and the supply sag, and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. The gain margin with 100 pF is the thin figure: 3.3 dB with no load at fast_hot on the nominal devices (the loop script of phase_margin_light, `signoff run signoff/ldo.toml`), 3.1 dB with no load on three seeds, and 2.4 dB at worst over the seeds of `make light-load`, at fast_hot and 48 uA, near that seed's threshold, all with every leaf extracted; it has no row (doc/design.md, Load range). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
 The model's rows compare its prediction with the same seed's start-up with every leaf extracted, and the spread's figures come from doc/spread.csv (`make spread`, outside CI, last run with the core alone drawn); doc/design.md describes both. The slacks and violations come from the kit's stock OpenROAD flow on sky130_fd_sc_hd, run by the flow bench, with the slow Liberty at ss, -40 C, 1.60 V and the fast one at ff, -40 C, 1.95 V. What is not met stands in signoff/pending, and CI prints that list.
 
@@ -72,7 +75,7 @@ Every analog block is drawn as its own leaf by a script in layout/ (`make layout
 
 | leaf | size (um) | area (um2) | picture |
 |---|---|---|---|
-| core | 215.2 by 124.9 | 26,888 | doc/core_layout.png |
+| core | 269.8 by 133.3 | 35,969 | doc/core_layout.png |
 | pass | 59.4 by 13.2 | 783 | doc/pass_layout.png |
 | divider | 12.9 by 176.8 | 2,258 | doc/divider_layout.png |
 | bias | 58.1 by 8.4 | 490 | doc/bias_layout.png |
@@ -105,7 +108,7 @@ The start-up plot is made by `make startup` (peakstep/plot.py, from the typical 
 | ibias | 1 uA bias current into the regulator | |
 | cal, eq, trim[4:0] | calibration controls from trim_sar, through ctrl's kit cells | |
 | cmp | comparator decision to trim_sar | |
-| clk, en, ready | trim_sar's 1 MHz clock, its enable and its sign that the loop is closed | |
+| clk, en, ready | trim_sar's 1 MHz clock, its enable (which may be tied to vin) and its sign that the loop is closed | |
 
 The supply currents are the quiescent row and the loop bench's supply_no_load row of `signoff run signoff/ldo.toml`, and the lowest load is from `make light-load`, with every leaf extracted. The pass array's drawn straps and diffusion contacts, 0.595 ohm at vin and 0.606 ohm at vout by hand (doc/notes/pass_layout.md), are in series with it in the regulator's benches and in its own, and take 9 mV of the pass gate's 24 mV margin over its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V (pass_gate_13m, `signoff run signoff/pass.toml`, 0.365 V). The vin limit keeps 11 mV of that margin; 1.11 ohm would bring pg to its floor. The vout limit holds the drop to the load under 0.5 mV at the 1 mA where the error after trim is judged, since the divider senses at the pin (doc/notes/pass.md).
 
@@ -144,7 +147,7 @@ The tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic w
 | layout/ | the Magic script of each drawn leaf (core.tcl, pass.tcl, divider.tcl, bias.tcl, keeper.tcl), the drawing primitives they share (draw.tcl), and png.py, their pictures |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's design configuration for trim_sar (config.mk), its constraints (constraint.sdc), and the OpenROAD scripts that time the routed design and check its antennas |
-| benches/ | the sign-off decks (dac_range.sp for the core alone), the rows of the other drawn leaves alone (benches/leaves/), the whole-circuit stimulus and d_cosim includes, the block benches, the logic bench and reset test (benches/logic/), and benches/schematic.toml for the runs on the schematic only |
+| benches/ | the sign-off decks (dac_range.sp for the core alone), the rows of the other drawn leaves alone (benches/leaves/), the whole-circuit stimulus (whole_circuit.inc, with steady_supply.inc for a supply held at its value) and d_cosim includes, the block benches, the logic bench and reset test (benches/logic/), and benches/schematic.toml for the runs on the schematic only |
 | peakstep/ | the trim model (model.py), its block runs (blockruns.py) and spread (spread.py), the logic bench's script (logic.py), measurement scripts of the other benches, the flow bench (flow.py), the Butterworth sizing script, the start-up plot, the datasheet's curves (curves.py) and the generators of doc/crossings.md, doc/mismatch.md and doc/extraction_shift.md |
 | signoff/ | ldo.toml, one configuration for each drawn leaf alone (core.toml, pass.toml, divider.toml, bias.toml, keeper.toml), the copy of the locked limits, and the pending list |
 | doc/ | the datasheet, design notes, the review table, the crossings, mismatch, extraction and spread records, the leaves' pictures, and notes on design failures |

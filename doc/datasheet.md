@@ -28,7 +28,7 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 | vref | input | 0.6 V reference, driven through 10 kohm in every bench | |
 | ibias | input | 1 uA bias current into the regulator | |
 | clk | input | 1 MHz calibration clock of trim_sar, which may stop once ready is high | |
-| en | input | enable of trim_sar, active high; low returns it to the off state | |
+| en | input | enable of trim_sar, active high; low returns it to the off state; may be tied to vin (Supply ramps and sags) | |
 | ready | output | high once the loop is closed with the trimmed code | |
 | cal, eq, trim[4:0] | internal | calibration controls from trim_sar, through ctrl's kit cells | |
 | cmp | internal | comparator decision from ctrl's nand2 to trim_sar | |
@@ -109,6 +109,10 @@ Every figure in this table is the worst over the corners, load points and mismat
 | phase_margin_light | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 63.2 deg | slow_cold, no load, 100 pF | extracted leaves | signoff run |
 | phase_margin_keeper | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner, 20 and 100 pF | 45 deg | 61.1 deg | slow_cold, no load, 100 pF, sample 3 | extracted leaves | signoff run |
 | supply_no_load | supply current with no load, 100 pF | 60 uA | 39.4 uA | fast_hot | extracted leaves | signoff run |
+| power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 1.41 mV | slow_cold | extracted leaves | signoff run |
+| power_on_ready | ready high 100 us after that ramp | high | high | every corner | extracted leaves | signoff run |
+| supply_sag | error against vout before the sag, from 10 us after vin returns from 20 us at 1.30 V, code held, 100 pF | 1 % | 0.42 % | slow_cold, 10 mA | extracted leaves | signoff run |
+| supply_sag_overshoot | rise of vout above its level before that sag | 300 mV | 211 mV | slow_cold, 10 mA | extracted leaves | signoff run |
 | undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 283 mV | fast_hot, 100 pF, sample 1 | extracted leaves | signoff run |
 | overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 208 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
 | trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 4.88 mV | typical sample 7 | extracted leaves | signoff run |
@@ -183,6 +187,20 @@ Below 100 uA the output pole gm3/CL falls with the pass current while the crosso
 ![load step at fast_hot, 20 and 100 pF](step.png)
 
 Both edges of the load step at fast_hot, the corner of the largest undershoot and overshoot, with every analog block extracted, from `make curves`. On the heavy edge vout dips by 233 mV with 20 pF and by 255 mV with 100 pF, and is back within 1 % after 1.35 us. On the light edge it rises by 205 mV with 20 pF, the worst of the overshoot row, and by 167 mV with 100 pF, where the loop then rings once, dips 274 mV under the settled value, the worst of the undershoot row, and recovers after 1.75 us. The keeper's sink, which turns on while the pass device is cut off, turns off late on that dip (doc/notes/step_target.md). The step rows keep 26 mV and 95 mV of their 300 mV limits, and miss the project's 200 mV stretch rows.
+
+## Supply ramps and sags
+
+en may be tied to vin. trim_sar then leaves reset when vin passes the logic's input threshold, near 0.9 V, and searches while the supply is still rising. On a ramp from 0 V to the corner's supply in 20 us with 1 mA and 100 pF, ready rises 40.5 us after the ramp ends and vout is within 1.41 mV of 1.200 V 100 us after it at every corner (power_on). The code found is 15 at every corner, one LSB below the 16 of a start from a steady supply, since the first decisions are taken on a supply of about 1 V.
+
+MF2's pull gate q and the cancellation gate quiet are held by capacitors and weak ties to a replica level. Both are reset to it in calibration, and both are lifted back to it within about 1 us after a rise of the supply, while the cancellation unit's current exceeds four units (doc/notes/held_nodes.md). A rise of vin also drives MF2's push pair through a capacitor, so pg follows vin out of dropout (doc/notes/dropout_return.md).
+
+| figure, sag to 1.30 V for 20 us with 1 us edges, code held, 100 pF | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| error from 10 us after the return, 1 mA / 10 mA (%) | 0.020 / 0.108 | 0.060 / 0.419 | 0.006 / 0.005 |
+| largest rise above the level before the sag, 1 mA / 10 mA (mV) | 83.2 / 147.0 | 85.7 / 210.7 | 78.9 / 135.8 |
+| largest dip below it, 1 mA / 10 mA (mV) | 253 / 248 | 167 / 170 | 342 / 330 |
+
+The figures are the supply_sag rows of `signoff run signoff/ldo.toml` with every analog block extracted. At 10 mA and slow_cold the pass device is in dropout during the sag and vout rests 47 mV low. After the return q follows n1 through its coupling capacitor and can rest up to 0.14 V above its level for tens of microseconds, which weakens MF2's pull until its tie brings it back (signoff/pending, held_q_above). A sag deeper than 1.30 V with the code held has no row.
 
 ## Supply rejection and noise
 

@@ -26,3 +26,5 @@
 | ORFS | detailed routing leaves 5_route_drc.rpt empty when no violation is left | the flow bench counts its entries and requires the same count in the route step's metrics |
 | signoff sim | `--at iload=0` names the run folders iload_0.0, while a row's own point "0" gives iload_0 | peakstep/curves.py names the no-load run as signoff writes it for its `--at` |
 | signoff sim | `--at` replaces the loads of every row that the bench serves, so a row written for no load (supply_no_load) is judged at every load of a sweep and reads as missed in its log | `make light-load` ignores signoff's status, and its script reads the phase margins alone |
+| ngspice | a .param named floor, one of its functions, stops the run with "Cannot compute substitute" | the sag deck names its level sag_to |
+| sky130 models | pfet_01v8 at w 0.42 um and l 20 um fails BSIM4's parameter check at ss (Pclm negative) and the run aborts; pfet_01v8_lvt of that size and pfet_01v8 at w 0.5 um run | long pfet_01v8 devices are drawn 0.5 um wide or wider |
