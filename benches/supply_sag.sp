@@ -19,7 +19,7 @@ Cload vout 0 {cload}
 
 .control
 save v(vout)
-tran 2n 62u 0 2n
+tran 10n 62u 0 10n
 wrdata supply_sag_vout.txt v(vout)
 .endc
 .end

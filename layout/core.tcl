@@ -109,8 +109,8 @@ set pl sky130_fd_pr__pfet_01v8_lvt
 
 # tracks of each channel, top down
 set NETS(N) {vss mid n1 ta push foot pull pg g2 nb qr ref tie eq cbn cal_b cal fb inp vref n1c
-             sensed hyst lift_b rise boost
-             dref sh s0 s1 s2 s3 s4 trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4}
+             dref sh s0 s1 s2 s3 s4 trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
+             sensed hyst lift_b rise boost}
 set NETS(P) {vin tail pb ta inp vref n1 mid g2 push pg pull q qr tie quiet ref dref eq_b cbn cal cal_b fb n1c
              sensed lift_b lift rise boost}
 set NETS(C) {vout cbn n1c pg q quiet vss vin rise}
@@ -149,17 +149,6 @@ lassign [row N $x0 $yb [list \
     [list Xqs  $nf 1 4 qr nb vss] \
     [list Xr   $nf 1 4 ref nb vss] \
     [list Xqi  $nf 0.5 20 tie nb vss] \
-    [list Xlr1 $nf 1 8 sensed nb vss] \
-    [list Xlr2 $nf 1 8 hyst nb vss] \
-    [list Xlh  $nf 0.42 0.15 sensed lift_b hyst] \
-    [list Xlk  $nf 0.42 4 sensed sensed vss] \
-    [list Xli  $nf 1 1 lift_b sensed vss] \
-    [list Xrd  $nl 1 2 rise rise vss] \
-    [list Xrc1 $nl 1 2 boost rise vss] \
-    [list Xrc2 $nl 1 2 boost rise vss] \
-    [list Xrc3 $nl 1 2 boost rise vss] \
-    [list Xrc4 $nl 1 2 boost rise vss] \
-    [list Xrp  $nl 1 0.5 push nb boost] \
     [list Xen  $nf 0.42 0.15 n1 eq ta] \
     [list Xcnn $nf 0.42 0.15 cbn cal_b n1] \
     [list Xctn $nf 0.42 0.15 cbn cal ta] \
@@ -179,7 +168,18 @@ lassign [row N $x0 $yb [list \
     [list Xst3 $nf 0.42 0.15 s3 trim3 n1] \
     [list Xsa3 $nf 0.42 0.15 s3 trim_b3 ta] \
     [list Xst4 $nf 0.42 0.15 s4 trim4 n1] \
-    [list Xsa4 $nf 0.42 0.15 s4 trim_b4 ta] ]] nrow ntaps
+    [list Xsa4 $nf 0.42 0.15 s4 trim_b4 ta] \
+    [list Xlr1 $nf 1 8 sensed nb vss] \
+    [list Xlr2 $nf 1 8 hyst nb vss] \
+    [list Xlh  $nf 0.42 0.15 sensed lift_b hyst] \
+    [list Xlk  $nf 0.42 4 sensed sensed vss] \
+    [list Xli  $nf 1 1 lift_b sensed vss] \
+    [list Xrd  $nl 1 2 rise rise vss] \
+    [list Xrc1 $nl 1 2 boost rise vss] \
+    [list Xrc2 $nl 1 2 boost rise vss] \
+    [list Xrc3 $nl 1 2 boost rise vss] \
+    [list Xrc4 $nl 1 2 boost rise vss] \
+    [list Xrp  $nl 1 0.5 push nb boost] ]] nrow ntaps
 lassign $nrow nx1 ny1 nx2 ny2
 set nring [list [expr {$nx1 - 0.6}] [expr {$ny1 - 0.6}] [expr {$nx2 + 0.6}] [expr {$ny2 + 0.6}]]
 tapring N psd vss {*}$nring [expr {$nx1 - 0.3}]
@@ -235,6 +235,10 @@ lassign [row P $x0 $yb [list \
     [list Xctp $pf 0.42 0.15 cbn cal_b ta] \
     [list Xsp  $pf 0.42 0.15 push cal_b vin] \
     [list Xsq  $pf 0.42 0.15 q cal_b qr] \
+    [list Xsfbp $pf 1 0.15 fb cal inp] \
+    [list Xsrefp $pf 1 0.15 vref cal_b inp] \
+    [list Xsc1p $pf 1 0.15 n1c cal n1] \
+    [list Xsg2p $pf 1 0.15 g2 cal pg] \
     [list Xsquiet $pf 0.42 0.15 quiet cal_b qr] \
     [list Xls  $pl 1 1 sensed quiet vin] \
     [list Xlu  $pf 2 4 lift_b pb vin] \
@@ -242,11 +246,7 @@ lassign [row P $x0 $yb [list \
     [list Xlq  $pf 0.42 1 quiet lift_b lift] \
     [list Xlp  $pf 0.42 1 q lift_b lift] \
     [list Xrb  $pf 0.5 20 rise pb vin] \
-    [list Xrs  $pf 2 4 boost pb vin] \
-    [list Xsfbp $pf 1 0.15 fb cal inp] \
-    [list Xsrefp $pf 1 0.15 vref cal_b inp] \
-    [list Xsc1p $pf 1 0.15 n1c cal n1] \
-    [list Xsg2p $pf 1 0.15 g2 cal pg] ]] prow ptaps
+    [list Xrs  $pf 2 4 boost pb vin] ]] prow ptaps
 lassign $prow px1 py1 px2 py2
 set pring [list [expr {$px1 - 0.6}] [expr {$py1 - 0.6}] [expr {$px2 + 0.6}] [expr {$py2 + 0.6}]]
 tapring P nsd vin {*}$pring [expr {$px1 - 0.3}]

@@ -230,7 +230,7 @@ Every analog block is drawn as a leaf of its own in Magic from the kit's device 
 
 | leaf | size (um) | area (um2) | its own row, worst | configuration |
 |---|---|---|---|---|
-| core | 215.2 by 124.9 | 26,888 | DAC's range at the input 17.0 mV, at least 15 mV | signoff/core.toml |
+| core | 269.8 by 133.3 | 35,969 | DAC's range at the input 17.0 mV, at least 15 mV | signoff/core.toml |
 | pass | 59.4 by 13.2 | 783 | pg at 13 mA 0.365 V (slow_cold, -40 C), at least 0.35 V | signoff/pass.toml |
 | divider | 12.9 by 176.8 | 2,258 | fb's phase behind vout at 1 MHz 4.60 degrees (slow_cold), at most 10 | signoff/divider.toml |
 | bias | 58.1 by 8.4 | 490 | ea1's tail current 1.944 to 2.033 uA, 1.8 to 2.2 uA | signoff/bias.toml |
@@ -266,7 +266,7 @@ The divider: ten straight 0.69 by 160 um res_high_po strips, the halves interlea
 
 - The gain margin with 100 pF is 3.3 dB with no load at fast_hot on the nominal devices (signoff run), 3.1 dB with no load on three seeds, and 2.4 dB at worst over the light-load sweep's seeds, at fast_hot and 48 uA (`make light-load`), all with every analog block extracted (Light load); it has no row.
 - The load step keeps 26 mV of its 300 mV undershoot limit at fast_hot with 100 pF, and misses the 200 mV aimed at by the project's stretch rows, undershoot_target by 74 mV and overshoot_target by 5 mV (signoff/pending).
-- The core is 215.2 um wide, over the 200 um planned, and the drawn keeper's mirror node is 0.18 pF, over the 0.13 pF aimed at (signoff/pending).
+- The core is 269.8 um wide, over the 200 um planned, and the drawn keeper's mirror node is 0.18 pF, over the 0.13 pF aimed at (signoff/pending).
 - The leaves are not yet placed together: the nets between them carry estimated wire loads, and the pass array's strap resistance is reckoned by hand.
 - The kit's netlists of sky130_fd_sc_hd give no junction areas, so ctrl's cells are simulated without them.
 - In signoff's configuration of the regulator, every figure is labelled 'schematic' in its tables although the decks read the five extractions, and `make shift` checks which netlist each run's decks read (doc/extraction_shift.md).

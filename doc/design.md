@@ -56,7 +56,7 @@ The supply current with no load is the project's row supply_no_load (at most 60 
 | bias | mirrors the 1 uA bench current into pb and nb | 2.00 with the bench current |
 | ea1 | pfet_01v8_lvt pair, 2 uA tail, mirror of four nfet_01v8_lvt units a side, eq switch n1 to ta | 1.99 |
 | ea2 | class A, a load unit at n1 into a 1:1 lvt mirror, a 0.25 uA sink at g2 | 0.65 |
-| mf2 | push through a load unit at n1 and a 1:2 mirror, pull through four capacitively coupled PMOS units and a 1:2 NMOS mirror; two copies of the pull units, whose gate rests at the pull's level and is held to vss by a 10 um MIM capacitor, cancel its supply term at pg | 1.64, and 0.58 for the cancellation |
+| mf2 | push through a load unit at n1 and a 1:2 mirror, pull through four capacitively coupled PMOS units and a 1:2 NMOS mirror; two copies of the pull units, whose gate rests at the pull's level and is held to vss by a 10 um MIM capacitor, cancel its supply term at pg; a comparator on quiet that lifts quiet and q back to their level after a rise of the supply, and a capacitor and rectified mirror that drive the push pair on a rise of vin | 1.64, and 0.58 for the cancellation; the lift's comparator and the rise boost are not probed by the branches bench |
 | trimdac | 31 unit sinks of 12.1 nA in binary groups, steered to ta or n1, plus the half unit during calibration | 0.33 |
 | ccomp | C1 and C2, cap_mim_m3_1 | |
 | tgate | transmission gate, 1 um devices | |
@@ -70,6 +70,12 @@ The idle currents are the branch currents printed by the branches bench (`make b
 ea1 has no separate tb port, because with a plain mirror the n1-side load node is n1 itself, and the DAC's tb port is joined to n1 in core. mf2 takes ta for the lower plate of its coupling capacitor during calibration and needs no pb.
 
 The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n1 each carries 0.25 uA and neither stage pushes the other off its bias. The pull path of MF2 is class AB for transients and class A below a few kHz, because its gate rests at a replica level through a weak-inversion tie (doc/notes/mf2_follower_headroom.md, doc/notes/mf2_pseudo_resistor.md).
+
+## Supply ramps and sags
+
+MF2's pull gate q and its cancellation gate quiet are held by 200 fF and ties of about 210 MOhm to the replica level qr, which conduct exponentially from above and give at most about 0.15 nA from below. quiet is reset to qr in calibration, as q is, so a power-on from a supply ramp with en tied to vin no longer leaves pg at vin. After a rise of the supply both are lifted from below by a shared 0.125 uA while the current of a copy of one cancellation unit exceeds four units of 62 nA; quiet follows the supply and not the loop, so a load step does not start the lift. On a rise of vin, a capacitor into a rectified mirror also drives MF2's push pair, so that pg follows vin out of dropout. The nodes checked, how each returns to its level and the attempts are in doc/notes/held_nodes.md and doc/notes/dropout_return.md.
+
+The rows power_on (vin from 0 V in 20 us, en tied to vin, the whole circuit with its logic) and supply_sag with supply_sag_overshoot (vin to 1.30 V for 20 us with 1 us edges, code forced, 1 and 10 mA) run at every corner with every leaf extracted. `signoff run signoff/ldo.toml` gives 1.41 mV at worst 100 us after the ramp, and after the sag 0.42 % at worst from 10 us after the return and 211 mV of overshoot, both at slow_cold and 10 mA. Before the change vout stayed at 0 V after the ramp, the sag left vout 1.18 % low at slow_cold and 10 mA, and the return overshot by 251 mV there.
 
 ## Calibration
 
@@ -152,13 +158,13 @@ Every analog block is drawn as a leaf of its own by a short Magic script in layo
 
 | leaf | size (um) | area (um2) | wiring (fF) | configuration | its own row, worst |
 |---|---|---|---|---|---|
-| core | 215.2 by 124.9 | 26,888 | 2053 | signoff/core.toml | DAC's range at the input 17.0 mV (slow_cold), at least 15 mV |
+| core | 269.8 by 133.3 | 35,969 | 2718 | signoff/core.toml | DAC's range at the input 17.0 mV (slow_cold), at least 15 mV |
 | pass | 59.4 by 13.2 | 783 | 390 | signoff/pass.toml | pg at 13 mA 0.365 V (slow_cold, -40 C), at least 0.35 V |
 | divider | 12.9 by 176.8 | 2,258 | 18 | signoff/divider.toml | fb's phase behind vout at 1 MHz 4.60 degrees (slow_cold), at most 10 |
 | bias | 58.1 by 8.4 | 490 | 44 | signoff/bias.toml | ea1's tail current 1.944 uA (slow_cold), 1.8 to 2.2 uA |
 | keeper | 112.6 by 15.0 | 1,686 | 178 | signoff/keeper.toml | sink with no load 27.75 uA (fast_hot), at most 50 uA; sink at 100 uA 1.74 nA (fast_hot), at most 20 nA |
 
-Sizes are from `make layout`; areas (LEAF.area_um2), wiring (LEAF.wiring_fF) and rows are from `signoff run` on each configuration, which also passes KLayout's and Magic's rules and matches each layout to its schematic. Each row's bench feeds the leaf from its neighbours' schematics and reads it only at its ports. The leaves hold 32,105 um2 in all, before they are placed together.
+Sizes are from `make layout`; areas (LEAF.area_um2), wiring (LEAF.wiring_fF) and rows are from `signoff run` on each configuration, which also passes KLayout's and Magic's rules and matches each layout to its schematic. Each row's bench feeds the leaf from its neighbours' schematics and reads it only at its ports. The leaves hold 41,186 um2 in all, before they are placed together.
 
 ### Core
 
@@ -184,7 +190,7 @@ Matching:
 - DAC: bit 0 in the middle, the ninth reference diode just below it and the half unit just above it, then bits 1 to 4 and the other eight diodes in mirrored pairs about the middle (mirrored sequence: diode, 4, 3, 4, 2, 4, diode, 3, 4, 1, 4, diode, 3, 4, 2, 4, diode, 3, 4), so that every bit's centroid and the diodes' centroid lie within one unit of the middle; a dummy with all terminals on vss at each end.
 - C1's top plate is on n1c and C2's on pg, MF2's coupling capacitor's on q: the high-impedance sides get the plate with the smaller parasitic, and the bottom plates sit on vout and cbn.
 
-`signoff run signoff/core.toml` passes KLayout's and Magic's rules, matches the layout to cells/core.spice, extracts 2053 fF of wiring (core.wiring_fF), and gives the DAC's range at the input as 20.8, 17.0 and 23.9 mV either side at typical, slow_cold and fast_hot against the specification's 15 mV. Its fault dac_dummy_drain, which ties the drain of the DAC's top dummy to bit 4's line, fails lvs.
+`signoff run signoff/core.toml` passes KLayout's and Magic's rules, matches the layout to cells/core.spice, extracts 2718 fF of wiring (core.wiring_fF), and gives the DAC's range at the input as 20.8, 17.0 and 23.9 mV either side at typical, slow_cold and fast_hot against the specification's 15 mV. Its fault dac_dummy_drain, which ties the drain of the DAC's top dummy to bit 4's line, fails lvs.
 
 ### Pass device
 
