@@ -269,7 +269,7 @@ now. A row whose cover is not built says so.
        cancellation unit carries more than four units; every node held by a capacitor and a weak
        tie was checked (doc/notes/held_nodes.md).
      - power_on and power_on_ready (vin from 0 V in 20 us, en tied to vin, 1 mA, 100 pF, every
-       corner, every leaf extracted): 1.41 mV at worst, slow_cold.
+       corner, every leaf extracted): 1.71 mV at worst, slow_cold.
    * - N7
      - A sag of the supply leaves q and quiet 0.16 to 0.39 V below qr after it returns, since
        their ties lift them at about 0.15 nA, and the cancellation units then fight the pull pair:
@@ -280,6 +280,6 @@ now. A row whose cover is not built says so.
        n1's coupling, listed as held_q_above); a rise of vin drives MF2's push pair through a
        capacitor and a rectified mirror, so pg follows vin out of dropout
        (doc/notes/dropout_return.md).
-     - supply_sag and supply_sag_overshoot (1 and 10 mA, 100 pF, every corner): 0.42 % and
-       211 mV at worst, slow_cold, 10 mA; the planted fault fault_quiet_lift (the lift switch
+     - supply_sag and supply_sag_overshoot (1 and 10 mA, 100 pF, every corner): 0.32 % and
+       213 mV at worst, slow_cold, 10 mA; the planted fault fault_quiet_lift (the lift switch
        of quiet drawn 10 um long) fails supply_sag.

@@ -24,29 +24,29 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 
 | figure | limit | worst | where | netlist |
 |---|---|---|---|---|
-| error after trim, nominal devices | 10 mV | 2.36 mV | fast_hot | extracted leaves |
-| error after trim, ten seeds at typical | 10 mV | 3.50 mV | typical sample 5 | extracted leaves |
-| error after trim, three seeds at each other corner | 10 mV | 2.95 mV | fast_hot sample 1 | extracted leaves |
-| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 4.88 mV | typical sample 7 | extracted leaves |
-| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 5.74 mV | fast_hot sample 2 | extracted leaves |
+| error after trim, nominal devices | 10 mV | 2.27 mV | fast_hot | extracted leaves |
+| error after trim, ten seeds at typical | 10 mV | 2.32 mV | typical sample 7 | extracted leaves |
+| error after trim, three seeds at each other corner | 10 mV | 3.14 mV | fast_hot sample 3 | extracted leaves |
+| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.02 mV | typical sample 8 | extracted leaves |
+| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 3.12 mV | fast_hot sample 3 | extracted leaves |
 | enable to trimmed output within 1 % | 100 us | 46.4 us | slow_cold | extracted leaves |
-| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 66.0 deg | slow_cold, 10 mA, 100 pF | extracted leaves |
-| phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 63.2 deg | slow_cold, no load, 100 pF | extracted leaves |
-| phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner | 45 deg | 61.1 deg | slow_cold, no load, 100 pF, sample 3 | extracted leaves |
-| supply current with no load, 100 pF | 60 uA | 39.4 uA | fast_hot | extracted leaves |
-| error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 1.41 mV | slow_cold | extracted leaves |
-| error from 10 us after vin returns from 20 us at 1.30 V, code held, 1 and 10 mA, 100 pF | 1 % | 0.42 % | slow_cold, 10 mA | extracted leaves |
-| rise of vout above its level before that sag | 300 mV | 211 mV | slow_cold, 10 mA | extracted leaves |
-| undershoot, both edges | 300 mV | 274 mV | fast_hot, 100 pF | extracted leaves |
-| overshoot, both edges | 300 mV | 205 mV | fast_hot, 20 pF | extracted leaves |
-| undershoot, three seeds at slow_cold and fast_hot | 300 mV | 283 mV | fast_hot, 100 pF, sample 1 | extracted leaves |
-| overshoot, three seeds at slow_cold and fast_hot | 300 mV | 208 mV | fast_hot, 20 pF, sample 3 | extracted leaves |
-| recovery after the heavy edge | 5 us | 1.49 us | slow_cold, 20 pF | extracted leaves |
-| recovery after the light edge | 5 us | 1.86 us | slow_cold, 100 pF | extracted leaves |
-| shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0178 % | slow_cold, -40 C | extracted leaves |
-| quiescent current at 100 uA, clock stopped | 30 uA | 9.59 uA | typical | extracted leaves |
+| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 65.6 deg | slow_cold, 10 mA, 100 pF | extracted leaves |
+| phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 62.6 deg | slow_cold, no load, 100 pF | extracted leaves |
+| phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner | 45 deg | 58.2 deg | slow_cold, no load, 100 pF, sample 2 | extracted leaves |
+| supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves |
+| error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 1.71 mV | slow_cold | extracted leaves |
+| error from 10 us after vin returns from 20 us at 1.30 V, code held, 1 and 10 mA, 100 pF | 1 % | 0.32 % | slow_cold, 10 mA | extracted leaves |
+| rise of vout above its level before that sag | 300 mV | 213 mV | slow_cold, 10 mA | extracted leaves |
+| undershoot, both edges | 300 mV | 282 mV | fast_hot, 100 pF | extracted leaves |
+| overshoot, both edges | 300 mV | 207 mV | fast_hot, 20 pF | extracted leaves |
+| undershoot, three seeds at slow_cold and fast_hot | 300 mV | 295 mV | fast_hot, 100 pF, sample 2 | extracted leaves |
+| overshoot, three seeds at slow_cold and fast_hot | 300 mV | 214 mV | fast_hot, 20 pF, sample 2 | extracted leaves |
+| recovery after the heavy edge | 5 us | 1.50 us | slow_cold, 20 pF | extracted leaves |
+| recovery after the light edge | 5 us | 2.05 us | fast_hot, 100 pF | extracted leaves |
+| shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves |
+| quiescent current at 100 uA, clock stopped | 30 uA | 10.06 uA | typical | extracted leaves |
 | model against transistors, trim code, 16 seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves |
-| model against transistors, error after trim, 16 seeds | 1.5 mV | 0.73 mV | typical sample 7 | model, extracted leaves |
+| model against transistors, error after trim, 16 seeds | 1.5 mV | 0.89 mV | fast_hot sample 1 | model, extracted leaves |
 | logic bench failures, Verilator and Icarus | 0 | 0 |  | RTL |
 | outputs unknown after reset, Icarus | 0 | 0 |  | RTL |
 | worst setup slack, slow and fast Liberty, 5 % derate | 0 ns | 996.134 ns | slow | routed trim_sar |
@@ -60,12 +60,12 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | keeper's sink with the pass device at 100 uA | 20 nA | 1.74 nA | fast_hot | extracted keeper alone, `signoff run signoff/keeper.toml` |
 | error before trim (code 10000), 200 seeds a corner, `make spread` |  | 18.6 mV | fast_hot | model on block runs, core alone extracted |
 | error after trim, 200 seeds a corner, `make spread` | 10 mV | 6.04 mV | fast_hot | model on block runs, core alone extracted |
-| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 27.0 dB | slow_cold, 100 pF | extracted leaves |
-| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 172 uVrms | fast_hot | extracted leaves |
-| undershoot, both edges (stretch, missed) | 200 mV | 274 mV | fast_hot, 100 pF | extracted leaves |
-| overshoot, both edges (stretch, missed) | 200 mV | 205 mV | fast_hot, 20 pF | extracted leaves |
+| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 27.3 dB | slow_cold, 100 pF | extracted leaves |
+| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 173 uVrms | fast_hot | extracted leaves |
+| undershoot, both edges (stretch, missed) | 200 mV | 282 mV | fast_hot, 100 pF | extracted leaves |
+| overshoot, both edges (stretch, missed) | 200 mV | 207 mV | fast_hot, 20 pF | extracted leaves |
 
-The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the supply current with no load, the power-on from a supply ramp and the supply sag, and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. The gain margin with 100 pF is the thin figure: 3.3 dB with no load at fast_hot on the nominal devices (the loop script of phase_margin_light, `signoff run signoff/ldo.toml`), 3.1 dB with no load on three seeds, and 2.4 dB at worst over the seeds of `make light-load`, at fast_hot and 48 uA, near that seed's threshold, all with every leaf extracted; it has no row (doc/design.md, Load range). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
+The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the supply current with no load, the power-on from a supply ramp and the supply sag, and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. The gain margin with 100 pF is the thin figure: 3.1 dB with no load at fast_hot on the nominal devices (the loop script of phase_margin_light, `signoff run signoff/ldo.toml`) and 2.8 dB with no load on three seeds, with every leaf extracted, and it was 2.4 dB at worst over the seeds of `make light-load` (fast_hot, 48 uA, near that seed's threshold), which was not rerun after the lift and boost of MF2's nodes were drawn; it has no row (doc/design.md, Load range). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
 The model's rows compare its prediction with the same seed's start-up with every leaf extracted, and the spread's figures come from doc/spread.csv (`make spread`, outside CI, last run with the core alone drawn); doc/design.md describes both. The slacks and violations come from the kit's stock OpenROAD flow on sky130_fd_sc_hd, run by the flow bench, with the slow Liberty at ss, -40 C, 1.60 V and the fast one at ff, -40 C, 1.95 V. What is not met stands in signoff/pending, and CI prints that list.
 
@@ -101,7 +101,7 @@ The start-up plot is made by `make startup` (peakstep/plot.py, from the typical 
 
 | pin | function | wiring limit |
 |---|---|---|
-| vin | supply, 1.65 to 1.95 V, shared with the pixel array; 9.59 uA less load at 100 uA and typical, and at most 39.4 uA in all with no load (fast_hot; 28.5 uA at slow_cold, 34.0 uA at typical) | under 0.3 ohm from the supply to the pass array's vin plate |
+| vin | supply, 1.65 to 1.95 V, shared with the pixel array; 10.06 uA less load at 100 uA and typical, and at most 39.9 uA in all with no load (fast_hot; 28.9 uA at slow_cold, 34.4 uA at typical) | under 0.3 ohm from the supply to the pass array's vin plate |
 | vss | ground | carries only the idle current |
 | vout | 1.2 V to the readout logic, 20 to 100 pF of its own, from no load to 10 mA; the lowest load that keeps 45 degrees is 0 uA at every corner | under 0.5 ohm from the pin to the load |
 | vref | 0.6 V reference | the benches drive it through 10 kohm |

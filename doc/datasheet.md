@@ -1,6 +1,6 @@
 # peakstep-ldo datasheet
 
-peakstep-ldo is a capacitor-less low-dropout regulator on the SKY130 1.8 V devices. It delivers 1.2 V to the readout logic of an image sensor, which has 20 to 100 pF of its own and no pin for an output capacitor, draws 100 uA idle and 10 mA in bursts, and shares a 1.65 to 1.95 V supply with the pixel array. At enable the regulator trims the offset of its error amplifier with a 5-bit successive-approximation search, holds the code and closes the loop. The supply current less load is 9.6 uA, and a keeper keeps the loop stable from no load.
+peakstep-ldo is a capacitor-less low-dropout regulator on the SKY130 1.8 V devices. It delivers 1.2 V to the readout logic of an image sensor, which has 20 to 100 pF of its own and no pin for an output capacitor, draws 100 uA idle and 10 mA in bursts, and shares a 1.65 to 1.95 V supply with the pixel array. At enable the regulator trims the offset of its error amplifier with a 5-bit successive-approximation search, holds the code and closes the loop. The supply current less load is 10.1 uA, and a keeper keeps the loop stable from no load.
 
 A two-stage error amplifier drives a PMOS pass device, so the loop has three gain stages. Two Miller capacitors nest around them, C1 from vout to the first-stage output n1 and C2 from vout to the pass gate pg. A class-AB stage, MF2, drives pg from n1 in parallel with the class-A second stage, and since neither of its currents is limited by its bias it slews pg through a load step.
 
@@ -22,7 +22,7 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 
 | pin | direction | function | wiring limit |
 |---|---|---|---|
-| vin | supply | 1.65 to 1.95 V, shared with the pixel array; at most 39.4 uA with no load (fast_hot), 9.59 uA less load at 100 uA (typical) | under 0.3 ohm from the supply to the pass array's vin plate |
+| vin | supply | 1.65 to 1.95 V, shared with the pixel array; at most 39.9 uA with no load (fast_hot), 10.06 uA less load at 100 uA (typical) | under 0.3 ohm from the supply to the pass array's vin plate |
 | vss | ground | carries only the idle current | |
 | vout | output | 1.2 V, from no load to 10 mA, into 20 to 100 pF; the lowest load that keeps 45 degrees is 0 uA | under 0.5 ohm from the pin to the load |
 | vref | input | 0.6 V reference, driven through 10 kohm in every bench | |
@@ -72,26 +72,26 @@ The start-up at typical with nominal devices, from `make startup` (peakstep/plot
 
 ## Electrical characteristics
 
-Every figure in this table is the worst over the corners, load points and mismatch seeds that its row names, from `signoff run signoff/ldo.toml` unless the run column says otherwise. In the netlist column, extracted leaves means the five drawn analog blocks (the core with the error amplifier, C1 and C2, MF2, the trim DAC and the core's switches, the pass device with its sense finger, the divider, the bias mirror and the keeper) extracted from their layouts, with ctrl's kit cells from the kit's netlists, the pass array's straps as resistors and the top level's estimated wire loads between the blocks. A leaf alone is that leaf's extraction in its own configuration, fed by its neighbours' schematics. Model means the Python model on block runs of the extracted leaves. The specification's rows come first, then the rows of the project's own, then the stretch rows, which gate nothing.
+Every figure in this table is the worst over the corners, load points and mismatch seeds that its row names, from `signoff run signoff/ldo.toml` unless the run column says otherwise. In the netlist column, extracted leaves means the five drawn analog blocks (the core with the error amplifier, C1 and C2, MF2, the trim DAC and the core's switches, the pass device with its sense finger, the divider, the bias mirror and the keeper) extracted from their layouts, with ctrl's kit cells from the kit's netlists, the pass array's straps as resistors and the top level's estimated wire loads between the blocks. A leaf alone is that leaf's extraction in its own configuration, fed by its neighbours' schematics. Model means the Python model on block runs of the extracted leaves. The specification's rows come first, then the rows of the project's own, then the stretch rows, which gate nothing. The Loop, Light load and Load step sections and the curves come from `make curves` and `make light-load`, which were not rerun after the lift of MF2's held nodes and the supply-rise boost were drawn; their figures are those of the previous circuit.
 
 | row | figure | limit | worst | where | netlist | run |
 |---|---|---|---|---|---|---|
-| function_typical | error after trim, nominal devices, 1 mA | 10 mV | 1.67 mV | typical | extracted leaves | signoff run |
-| function | error after trim, nominal devices, 1 mA | 10 mV | 2.36 mV | fast_hot | extracted leaves | signoff run |
-| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 3.50 mV | typical sample 5 | extracted leaves | signoff run |
-| trim_error | error after trim, three seeds, 1 mA | 10 mV | 2.95 mV | fast_hot sample 1 | extracted leaves | signoff run |
+| function_typical | error after trim, nominal devices, 1 mA | 10 mV | 1.60 mV | typical | extracted leaves | signoff run |
+| function | error after trim, nominal devices, 1 mA | 10 mV | 2.27 mV | fast_hot | extracted leaves | signoff run |
+| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 2.32 mV | typical sample 7 | extracted leaves | signoff run |
+| trim_error | error after trim, three seeds, 1 mA | 10 mV | 3.14 mV | fast_hot sample 3 | extracted leaves | signoff run |
 | startup | enable to vout within 1 % | 100 us | 46.4 us | slow_cold | extracted leaves | signoff run |
-| phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 66.0 deg | slow_cold, 10 mA, 100 pF | extracted leaves | signoff run |
-| undershoot | undershoot over both edges | 300 mV | 274 mV | fast_hot, 100 pF | extracted leaves | signoff run |
-| overshoot | overshoot over both edges | 300 mV | 205 mV | fast_hot, 20 pF | extracted leaves | signoff run |
-| recovery_heavy | recovery to 1 % after the heavy edge | 5 us | 1.49 us | slow_cold, 20 pF | extracted leaves | signoff run |
-| recovery_light | recovery to 1 % after the light edge | 5 us | 1.86 us | slow_cold, 100 pF | extracted leaves | signoff run |
-| dropout | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0178 % | slow_cold, -40 C | extracted leaves | signoff run |
-| quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 9.59 uA | typical | extracted leaves | signoff run |
+| phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 65.6 deg | slow_cold, 10 mA, 100 pF | extracted leaves | signoff run |
+| undershoot | undershoot over both edges | 300 mV | 282 mV | fast_hot, 100 pF | extracted leaves | signoff run |
+| overshoot | overshoot over both edges | 300 mV | 207 mV | fast_hot, 20 pF | extracted leaves | signoff run |
+| recovery_heavy | recovery to 1 % after the heavy edge | 5 us | 1.50 us | slow_cold, 20 pF | extracted leaves | signoff run |
+| recovery_light | recovery to 1 % after the light edge | 5 us | 2.05 us | fast_hot, 100 pF | extracted leaves | signoff run |
+| dropout | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves | signoff run |
+| quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 10.06 uA | typical | extracted leaves | signoff run |
 | model_code_typical | model against transistors, trim code, ten seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves | signoff run |
 | model_code | model against transistors, trim code, three seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves | signoff run |
-| model_error_typical | model against transistors, error after trim, ten seeds | 1.5 mV | 0.73 mV | typical sample 7 | model, extracted leaves | signoff run |
-| model_error | model against transistors, error after trim, three seeds | 1.5 mV | 0.47 mV | fast_hot sample 3 | model, extracted leaves | signoff run |
+| model_error_typical | model against transistors, error after trim, ten seeds | 1.5 mV | 0.89 mV | typical sample 7 | model, extracted leaves | signoff run |
+| model_error | model against transistors, error after trim, three seeds | 1.5 mV | 0.89 mV | fast_hot sample 1 | model, extracted leaves | signoff run |
 | logic_bench | failures of the logic bench, Verilator and Icarus | 0 | 0 |  | RTL | signoff run |
 | logic_reset | outputs unknown after reset, Icarus | 0 | 0 |  | RTL | signoff run |
 | flow_setup_slow | worst setup slack, slow Liberty, 5 % derate | 0 ns | 996.134 ns | ss, -40 C, 1.60 V | routed trim_sar | signoff run |
@@ -106,21 +106,21 @@ Every figure in this table is the worst over the corners, load points and mismat
 | tail_reference | ea1's tail current from the bias mirror | 1.8 to 2.2 uA | 1.944 uA | slow_cold | extracted bias alone | signoff run signoff/bias.toml |
 | keeper_no_load_sink | keeper's sink with no load | 50 uA | 27.75 uA | fast_hot | extracted keeper alone | signoff run signoff/keeper.toml |
 | keeper_off_light | keeper's sink with the pass device at 100 uA | 20 nA | 1.74 nA | fast_hot | extracted keeper alone | signoff run signoff/keeper.toml |
-| phase_margin_light | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 63.2 deg | slow_cold, no load, 100 pF | extracted leaves | signoff run |
-| phase_margin_keeper | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner, 20 and 100 pF | 45 deg | 61.1 deg | slow_cold, no load, 100 pF, sample 3 | extracted leaves | signoff run |
-| supply_no_load | supply current with no load, 100 pF | 60 uA | 39.4 uA | fast_hot | extracted leaves | signoff run |
-| power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 1.41 mV | slow_cold | extracted leaves | signoff run |
+| phase_margin_light | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 62.6 deg | slow_cold, no load, 100 pF | extracted leaves | signoff run |
+| phase_margin_keeper | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner, 20 and 100 pF | 45 deg | 58.2 deg | slow_cold, no load, 100 pF, sample 2 | extracted leaves | signoff run |
+| supply_no_load | supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves | signoff run |
+| power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 1.71 mV | slow_cold | extracted leaves | signoff run |
 | power_on_ready | ready high 100 us after that ramp | high | high | every corner | extracted leaves | signoff run |
-| supply_sag | error against vout before the sag, from 10 us after vin returns from 20 us at 1.30 V, code held, 100 pF | 1 % | 0.42 % | slow_cold, 10 mA | extracted leaves | signoff run |
-| supply_sag_overshoot | rise of vout above its level before that sag | 300 mV | 211 mV | slow_cold, 10 mA | extracted leaves | signoff run |
-| undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 283 mV | fast_hot, 100 pF, sample 1 | extracted leaves | signoff run |
-| overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 208 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
-| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 4.88 mV | typical sample 7 | extracted leaves | signoff run |
-| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 5.74 mV | fast_hot sample 2 | extracted leaves | signoff run |
-| psrr (stretch) | supply rejection at 100 kHz, 10 mA | 26 dB | 27.0 dB | slow_cold, 100 pF | extracted leaves | signoff run |
-| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 172 uVrms | fast_hot, 100 pF | extracted leaves | signoff run |
-| undershoot_target (stretch, missed) | undershoot over both edges | 200 mV | 274 mV | fast_hot, 100 pF | extracted leaves | signoff run |
-| overshoot_target (stretch, missed) | overshoot over both edges | 200 mV | 205 mV | fast_hot, 20 pF | extracted leaves | signoff run |
+| supply_sag | error against vout before the sag, from 10 us after vin returns from 20 us at 1.30 V, code held, 100 pF | 1 % | 0.32 % | slow_cold, 10 mA | extracted leaves | signoff run |
+| supply_sag_overshoot | rise of vout above its level before that sag | 300 mV | 213 mV | slow_cold, 10 mA | extracted leaves | signoff run |
+| undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 295 mV | fast_hot, 100 pF, sample 2 | extracted leaves | signoff run |
+| overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 214 mV | fast_hot, 20 pF, sample 2 | extracted leaves | signoff run |
+| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 5.02 mV | typical sample 8 | extracted leaves | signoff run |
+| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 3.12 mV | fast_hot sample 3 | extracted leaves | signoff run |
+| psrr (stretch) | supply rejection at 100 kHz, 10 mA | 26 dB | 27.3 dB | slow_cold, 100 pF | extracted leaves | signoff run |
+| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 173 uVrms | fast_hot, 100 pF | extracted leaves | signoff run |
+| undershoot_target (stretch, missed) | undershoot over both edges | 200 mV | 282 mV | fast_hot, 100 pF | extracted leaves | signoff run |
+| overshoot_target (stretch, missed) | overshoot over both edges | 200 mV | 207 mV | fast_hot, 20 pF | extracted leaves | signoff run |
 
 The error rows hold |vout - 1.200 V| at 1 mA after the whole circuit has started up with its logic in ngspice through d_cosim. The seeds are fixed mismatch draws, the same for every run. The slow and fast Liberty of the flow rows are the kit's sky130_fd_sc_hd libraries at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, the slowest and fastest within the supply and temperature ranges. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. The rows of the project's own were added by its design reviews: the margin below the specified minimum load, with no load and at the keeper's threshold on seeds, the supply current with no load, the load step on seeds and at 200 mV, the drift of a held code over temperature, the DAC's range on the drawn core alone, and one row on each other drawn leaf alone.
 
@@ -132,9 +132,9 @@ The model (peakstep/model.py) predicts each seed's code and its error before and
 
 | corner | before trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, transistors: worst (mV), signoff run | codes, model |
 |---|---|---|---|---|
-| typical | 5.12 / 3.93 / 18.32 | 1.33 / 1.06 / 5.33 | 3.50 (ten seeds) | 9 to 20 |
-| slow_cold | 5.03 / 3.79 / 17.69 | 1.07 / 0.81 / 4.29 | 1.15 (three seeds) | 7 to 21 |
-| fast_hot | 5.24 / 4.08 / 18.58 | 1.92 / 1.26 / 6.04 | 2.95 (three seeds) | 10 to 19 |
+| typical | 5.12 / 3.93 / 18.32 | 1.33 / 1.06 / 5.33 | 2.32 (ten seeds) | 9 to 20 |
+| slow_cold | 5.03 / 3.79 / 17.69 | 1.07 / 0.81 / 4.29 | 1.22 (three seeds) | 7 to 21 |
+| fast_hot | 5.24 / 4.08 / 18.58 | 1.92 / 1.26 / 6.04 | 3.14 (three seeds) | 10 to 19 |
 
 ![trim codes and errors over 200 seeds a corner](spread.png)
 
@@ -190,15 +190,15 @@ Both edges of the load step at fast_hot, the corner of the largest undershoot an
 
 ## Supply ramps and sags
 
-en may be tied to vin. trim_sar then leaves reset when vin passes the logic's input threshold, near 0.9 V, and searches while the supply is still rising. On a ramp from 0 V to the corner's supply in 20 us with 1 mA and 100 pF, ready rises 40.5 us after the ramp ends and vout is within 1.41 mV of 1.200 V 100 us after it at every corner (power_on). The code found is 15 at every corner, one LSB below the 16 of a start from a steady supply, since the first decisions are taken on a supply of about 1 V.
+en may be tied to vin. trim_sar then leaves reset when vin passes the logic's input threshold, near 0.9 V, and searches while the supply is still rising. On a ramp from 0 V to the corner's supply in 20 us with 1 mA and 100 pF, ready rises 40.5 us after the ramp ends and vout is within 1.71 mV of 1.200 V 100 us after it at every corner (power_on). The code found is 15 at every corner, one LSB below the 16 of a start from a steady supply, since the first decisions are taken on a supply of about 1 V.
 
 MF2's pull gate q and the cancellation gate quiet are held by capacitors and weak ties to a replica level. Both are reset to it in calibration, and both are lifted back to it within about 1 us after a rise of the supply, while the cancellation unit's current exceeds four units (doc/notes/held_nodes.md). A rise of vin also drives MF2's push pair through a capacitor, so pg follows vin out of dropout (doc/notes/dropout_return.md).
 
 | figure, sag to 1.30 V for 20 us with 1 us edges, code held, 100 pF | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| error from 10 us after the return, 1 mA / 10 mA (%) | 0.020 / 0.108 | 0.060 / 0.419 | 0.006 / 0.005 |
-| largest rise above the level before the sag, 1 mA / 10 mA (mV) | 83.2 / 147.0 | 85.7 / 210.7 | 78.9 / 135.8 |
-| largest dip below it, 1 mA / 10 mA (mV) | 253 / 248 | 167 / 170 | 342 / 330 |
+| error from 10 us after the return, 1 mA / 10 mA (%) | 0.016 / 0.087 | 0.055 / 0.324 | 0.008 / 0.003 |
+| largest rise above the level before the sag, 1 mA / 10 mA (mV) | 83.1 / 147.4 | 85.4 / 213.2 | 78.7 / 134.8 |
+| largest dip below it, 1 mA / 10 mA (mV) | 251 / 246 | 165 / 168 | 338 / 327 |
 
 The figures are the supply_sag rows of `signoff run signoff/ldo.toml` with every analog block extracted. At 10 mA and slow_cold the pass device is in dropout during the sag and vout rests 47 mV low. After the return q follows n1 through its coupling capacitor and can rest up to 0.14 V above its level for tens of microseconds, which weakens MF2's pull until its tie brings it back (signoff/pending, held_q_above). A sag deeper than 1.30 V with the code held has no row.
 

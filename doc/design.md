@@ -65,7 +65,7 @@ The supply current with no load is the project's row supply_no_load (at most 60 
 | divider | res_high_po, two halves of four 0.69 by 160 um segments, two dummies, C_ff of about 40 fF | 2 |
 | ctrl | kit buffers and inverters for the control lines, nand2 gate from g2 to cmp | leakage |
 
-The idle currents are the branch currents printed by the branches bench (`make branches`, the quiescent bench with probes on the core's devices, schematic only) at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 9.62 uA there, against the limit of 30 uA, and the quiescent row gives 9.59 uA with every leaf extracted (`signoff run signoff/ldo.toml`); the keeper's reference and the cancellation added 1.1 uA to the 8.45 uA before them. In calibration MF2's push replica is cut by a foot switch, because n1 sits at a rail there (doc/notes/mf2_calibration_replica.md).
+The idle currents are the branch currents printed by the branches bench (`make branches`, the quiescent bench with probes on the core's devices, schematic only) at typical, 100 uA load, with the calibration clock stopped after ready. The total supply current less load is 9.62 uA there, against the limit of 30 uA, and the quiescent row gave 9.59 uA with every leaf extracted before the lift of MF2's held nodes and the supply-rise boost, and gives 10.06 uA with them (`signoff run signoff/ldo.toml`); the keeper's reference and the cancellation added 1.1 uA to the 8.45 uA before them. The branches bench was not rerun after the lift and the boost. In calibration MF2's push replica is cut by a foot switch, because n1 sits at a rail there (doc/notes/mf2_calibration_replica.md).
 
 ea1 has no separate tb port, because with a plain mirror the n1-side load node is n1 itself, and the DAC's tb port is joined to n1 in core. mf2 takes ta for the lower plate of its coupling capacitor during calibration and needs no pb.
 
@@ -75,7 +75,7 @@ The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n
 
 MF2's pull gate q and its cancellation gate quiet are held by 200 fF and ties of about 210 MOhm to the replica level qr, which conduct exponentially from above and give at most about 0.15 nA from below. quiet is reset to qr in calibration, as q is, so a power-on from a supply ramp with en tied to vin no longer leaves pg at vin. After a rise of the supply both are lifted from below by a shared 0.125 uA while the current of a copy of one cancellation unit exceeds four units of 62 nA; quiet follows the supply and not the loop, so a load step does not start the lift. On a rise of vin, a capacitor into a rectified mirror also drives MF2's push pair, so that pg follows vin out of dropout. The nodes checked, how each returns to its level and the attempts are in doc/notes/held_nodes.md and doc/notes/dropout_return.md.
 
-The rows power_on (vin from 0 V in 20 us, en tied to vin, the whole circuit with its logic) and supply_sag with supply_sag_overshoot (vin to 1.30 V for 20 us with 1 us edges, code forced, 1 and 10 mA) run at every corner with every leaf extracted. `signoff run signoff/ldo.toml` gives 1.41 mV at worst 100 us after the ramp, and after the sag 0.42 % at worst from 10 us after the return and 211 mV of overshoot, both at slow_cold and 10 mA. Before the change vout stayed at 0 V after the ramp, the sag left vout 1.18 % low at slow_cold and 10 mA, and the return overshot by 251 mV there.
+The rows power_on (vin from 0 V in 20 us, en tied to vin, the whole circuit with its logic) and supply_sag with supply_sag_overshoot (vin to 1.30 V for 20 us with 1 us edges, code forced, 1 and 10 mA) run at every corner with every leaf extracted. `signoff run signoff/ldo.toml` gives 1.71 mV at worst 100 us after the ramp, and after the sag 0.32 % at worst from 10 us after the return and 213 mV of overshoot, both at slow_cold and 10 mA. Before the change vout stayed at 0 V after the ramp, the sag left vout 1.18 % low at slow_cold and 10 mA, and the return overshot by 251 mV there.
 
 ## Calibration
 
@@ -258,4 +258,4 @@ Against the run with the core alone drawn (the previous version of doc/extractio
 
 ## Run time
 
-One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and for the planted faults reruns the phase margin row and the function row at every corner, the quiescent row and the logic bench once. The model bench adds 16 runs of one start-up and two block runs each. Its calibration run, two sweeps at each of six codes and about 2,500 operating points in all, is the longest part: the whole bench took 55 s for typical seed 1 on an idle machine, timed with `time`. `bash .ci/run` on a clean clone of commit cd320f7, with every analog block drawn, took 16 min 32 s of wall time on 8 cores, against an aim of 30 minutes, from the run's start and end. It draws the five leaves (`make layout`), runs the 139 tests in 37 s, and signs off each configuration, from the check lines of that run: signoff/bias.toml (drc 4 s, lvs, extraction and its row 1 s each), signoff/core.toml (drc 7 s, lvs and extraction 2 s each, the DAC's range 27 s, its layout fault 4 s), signoff/divider.toml (drc 5 s, lvs, extraction and its row 1 s each, its layout fault 2 s), signoff/keeper.toml (drc 5 s, lvs and extraction 1 s each, its rows 15 s), signoff/ldo.toml on the five extractions (rows 739 s with the flow, the four planted faults 55 s) and signoff/pass.toml (drc 6 s, lvs and extraction 1 s each, its row 85 s). With the core alone drawn it had taken 5 min 42 s, with the regulator's rows at 258 s; what makes up the rise of the rows was not run apart. `make spread`, outside CI, took 68 minutes of wall time on 8 cores for its 600 seeds and the two-seed base run.
+One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and for the planted faults reruns the phase margin row and the function row at every corner, the quiescent row and the logic bench once. The model bench adds 16 runs of one start-up and two block runs each. Its calibration run, two sweeps at each of six codes and about 2,500 operating points in all, is the longest part: the whole bench took 55 s for typical seed 1 on an idle machine, timed with `time`. `bash .ci/run` on a clean clone of commit cd320f7, with every analog block drawn, took 16 min 32 s of wall time on 8 cores, against an aim of 30 minutes, from the run's start and end. It draws the five leaves (`make layout`), runs the 139 tests in 37 s, and signs off each configuration, from the check lines of that run: signoff/bias.toml (drc 4 s, lvs, extraction and its row 1 s each), signoff/core.toml (drc 7 s, lvs and extraction 2 s each, the DAC's range 27 s, its layout fault 4 s), signoff/divider.toml (drc 5 s, lvs, extraction and its row 1 s each, its layout fault 2 s), signoff/keeper.toml (drc 5 s, lvs and extraction 1 s each, its rows 15 s), signoff/ldo.toml on the five extractions (rows 739 s with the flow, the four planted faults 55 s) and signoff/pass.toml (drc 6 s, lvs and extraction 1 s each, its row 85 s). With the core alone drawn it had taken 5 min 42 s, with the regulator's rows at 258 s; what makes up the rise of the rows was not run apart. With the lift of MF2's held nodes, the supply-rise boost and the power-on and sag rows, `bash .ci/run` on a clean clone of commit 3bd1a3f took 40 min 45 s of wall time on 8 cores, with the regulator's rows at 2016 s and its five planted faults at 181 s; short probe runs of the sag bench shared the machine during part of it. `make spread`, outside CI, took 68 minutes of wall time on 8 cores for its 600 seeds and the two-seed base run.

@@ -6,7 +6,7 @@ In a sag to 1.30 V at 10 mA and slow_cold the pass device runs out of headroom: 
 
 A rise of vin drives the push pair directly. XCrise (about 1 pF) carries the rise's displacement current into the diode XMrd, four copies of it pull on node boost against one pb unit, and XMrp passes their excess from push, so the push pair adds twice that to pg. At 0.35 V/us that is about 3 uA, enough to lift pg with vin against C2 and the pull pair. At rest the copies carry their bias times four, 0.1 to 0.3 uA, which XMrs supplies in full, boost sits near vin and XMrp is off, so nothing of it reaches push. A falling vin turns the diode off and the boost does nothing. In calibration push is held at vin by XMsp, which takes what the copies draw on the ramp.
 
-With every leaf extracted (`signoff sim signoff/ldo.toml supply_sag --corner typical,slow_cold,fast_hot --samples 0` on this tree), the overshoot at 10 mA is 147.0, 210.7 and 135.8 mV at typical, slow_cold and fast_hot, against 147.4, 251.4 and 133.4 mV before. Scratch copies of the extracted core with the devices in the netlist but not drawn gave 162 mV at slow_cold, so the drawn wiring takes some of the gain.
+With every leaf extracted (`signoff sim signoff/ldo.toml supply_sag --corner typical,slow_cold,fast_hot --samples 0` on this tree), the overshoot at 10 mA is 147.4, 213.2 and 134.8 mV at typical, slow_cold and fast_hot, against 147.4, 251.4 and 133.4 mV before. Scratch copies of the extracted core with the devices in the netlist but not drawn gave 162 mV at slow_cold, so the drawn wiring takes some of the gain.
 
 ## Attempts
 

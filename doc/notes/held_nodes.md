@@ -21,8 +21,8 @@ The netlists of every cell were read for nodes whose only DC path is a capacitor
 
 | node | held by | way back from below | way back from above |
 |---|---|---|---|
-| q | cb (200 fF) to cbn, tie XMqb to qr | reset in calibration; the lift while quiet's comparator runs, 0.5 to 1.3 us to within 50 mV after the sag | tie, exponential; 0.137 to 0.056 V in 30 us at typical, 10 mA |
-| quiet | XCquiet (200 fF) to vss, tie XMquiet to qr | reset in calibration (new); the lift, 0.6 to 0.7 us to within 50 mV at typical and slow_cold, 5 to 11 us at fast_hot | tie, exponential; at most 72 mV above qr after the lift stops |
+| q | cb (200 fF) to cbn, tie XMqb to qr | reset in calibration; the lift while quiet's comparator runs, 0.5 to 0.7 us to within 50 mV after the sag at 1 mA | tie, exponential; from 0.140 to 0.056 V above qr in 30 us at typical, 10 mA |
+| quiet | XCquiet (200 fF) to vss, tie XMquiet to qr | reset in calibration (new); the lift, 0.6 to 0.7 us to within 50 mV at typical and slow_cold | tie, exponential; at most 79 mV above qr after the lift stops, at fast_hot, and within 50 mV 9 to 13 us after the return |
 | tie | gates of the two ties (about 140 fF), diode XMqd from qr | XMqd conducts exponentially | XMqi sinks 28 nA, about 0.2 V/us |
 | rise (new) | XCrise (about 1 pF) to vin, diode XMrd | XMrb, 25 to 50 nA; the sag's falling edge pulls it down to between 0.22 and -0.22 V, and it is back at its rest level before the supply returns | XMrd conducts exponentially |
 | n1c | C1 to vout, open in calibration | closed to n1 in regulation, which the loop drives | as from below |
@@ -31,21 +31,21 @@ The netlists of every cell were read for nodes whose only DC path is a capacitor
 
 ## Figures with the fix
 
-Every leaf extracted, `signoff sim signoff/ldo.toml supply_sag power_on --corner typical,slow_cold,fast_hot --samples 0` on this tree:
+Every leaf extracted, the rows of `signoff run signoff/ldo.toml` on this tree:
 
 | row | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| power_on, error 100 us after the ramp (mV) | 1.20 | 1.41 | 0.93 |
-| supply_sag, 1 mA (%) | 0.020 | 0.060 | 0.006 |
-| supply_sag, 10 mA (%) | 0.108 | 0.419 | 0.005 |
-| supply_sag_overshoot, 1 mA (mV) | 83.2 | 85.7 | 78.9 |
-| supply_sag_overshoot, 10 mA (mV) | 147.0 | 210.7 | 135.8 |
+| power_on, error 100 us after the ramp (mV) | 1.41 | 1.71 | 1.05 |
+| supply_sag, 1 mA (%) | 0.016 | 0.055 | 0.008 |
+| supply_sag, 10 mA (%) | 0.087 | 0.324 | 0.003 |
+| supply_sag_overshoot, 1 mA (mV) | 83.1 | 85.4 | 78.7 |
+| supply_sag_overshoot, 10 mA (mV) | 147.4 | 213.2 | 134.8 |
 
 The code found on the ramp is 15 at every corner against 16 from a steady supply, because the search starts as en passes the logic's input threshold near 0.9 V, while the supply still ramps.
 
-With the run's waveforms probed (the same decks with q, quiet, qr and n1 saved), quiet is within 50 mV of qr 0.6 us after the return at typical and slow_cold and 5 to 11 us after it at fast_hot, where it starts 0.29 V low. q follows n1 through cb while the loop settles, and at typical and slow_cold with 10 mA it ends 0.12 to 0.14 V above qr and is still 56 to 63 mV above it 30 us after the return. Its pull pair is then weaker, which the loop's push covers, and the tie brings it back.
+With the sign-off run's supply_sag decks probed (q, quiet, qr and n1 saved), quiet is within 50 mV of qr 0.6 to 0.7 us after the return at typical and slow_cold. At fast_hot it starts 0.29 V low, the lift carries it up to 79 mV past qr, and it is within 50 mV 9 to 13 us after the return. q follows n1 through cb while the loop settles, and at typical and slow_cold with 10 mA it ends 0.13 to 0.14 V above qr and is still 56 to 66 mV above it 30 us after the return. Its pull pair is then weaker, which the loop's push covers, and the tie brings it back.
 
-The supply current rises by about 0.45 uA (the comparator's copy, the rise bias and its mirror's rest current, in the note Return from dropout): iq 10.07 uA at typical (`signoff sim signoff/ldo.toml iq --corner typical --samples 0`, against 9.59 uA). The loop, step, supply rejection and noise benches on scratch copies of the extracted core with the devices added moved by under 0.2 degrees, 1 mV, +0.3 dB and 0.4 uVrms.
+The supply current rises by about 0.5 uA, the comparator's copy, the rise bias and its mirror's rest current (the note Return from dropout): the quiescent row gives 10.06 uA at typical against 9.59 uA before, and the supply with no load 39.9 uA at fast_hot against 39.4 uA. Between the two sign-off runs the phase margin rows moved by under 3 degrees (58.2 degrees at worst, on a seed), the supply rejection rose from 27.0 to 27.3 dB, and the load step's worst undershoot rose from 274 to 282 mV nominal and from 283 to 295 mV on the seeds, against 300 mV; the extraction also redraws each seed's mismatch, since it renumbers the core's devices.
 
 ## Attempts
 
