@@ -75,7 +75,7 @@ XMls sensed quiet vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.
 XMlr1 sensed nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
 XMlr2 hyst nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two more until the lift runs, 50 mV of dead zone
 XMlh sensed lift_b hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMlk sensed sensed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds sensed near XMli's threshold, so the lift stops within 0.1 us
+XMlk sensed sensed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds sensed near XMli's threshold, so the lift stops soon after the copy falls below the reference
 XMli lift_b sensed vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten times XMlk's width over length
 XMlu lift_b pb vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one pb unit, drawn only while lifting; 0.125 uA let quiet overshoot qr by 0.28 V
 XMlc lift pb vin vin sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.125 uA shared, 0.3 V in about 1 us

@@ -11,7 +11,7 @@ Both were run on the cells of commit 27d01e4 with every leaf extracted, by `sign
 
 ## Fix
 
-quiet is reset to qr in calibration by a switch like q's (XMsquiet). For a rise of the supply both nodes are lifted from below by a shared 0.125 uA source through two 1 um switches. quiet moves with the supply and not with the loop (within 15 mV of qr through every load step of the step bench, against 130 to 170 mV for q), so its cancellation unit's current tells a supply step from a load step. A copy of one cancellation unit is compared with four units of 62 nA from nb. Above them the lift runs and two of the units drop out, so it stops near two units, about 20 mV below qr. A small diode on the comparison node holds it near the inverter's threshold, so the lift stops within about 0.1 us once the copy falls below the reference. The lift's dead zone of about 50 mV is far above the mismatch of the copy and the reference, so it never runs at rest, and ripple below about 50 mV does not reach it.
+quiet is reset to qr in calibration by a switch like q's (XMsquiet). For a rise of the supply both nodes are lifted from below by a shared 0.125 uA source through two 1 um switches. quiet moves with the supply and not with the loop (within 15 mV of qr through every load step of the step bench, against 130 to 170 mV for q), so its cancellation unit's current tells a supply step from a load step. A copy of one cancellation unit is compared with four units of 62 nA from nb. Above them the lift runs and two of the units drop out, so it stops near two units, about 20 mV below qr. A small diode on the comparison node holds it near the inverter's threshold, so the lift stops soon after the copy falls below the reference (attempt 4 below). The lift's dead zone of about 50 mV is far above the mismatch of the copy and the reference, so it never runs at rest, and ripple below about 50 mV does not reach it.
 
 From above, the ties' own exponential conduction is the way back. A node 0.25 V above qr falls to 0.1 V above it in a few microseconds, and the last 50 mV take tens of microseconds.
 
