@@ -41,6 +41,14 @@ def read_rows(path, width, ordered=True):
     return rows
 
 
+def read_trace(path, stop):
+    """(time, value) pairs from wrdata output of one signal, which must reach stop."""
+    samples = [(time, value) for time, value in read_rows(path, 2)]
+    if samples[-1][0] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run stops before {stop * 1e6:g} us")
+    return samples
+
+
 def read_values(path):
     """The rows' values that signoff sim leaves in spec/values.csv, each with its corner, its
     parameter point (a dictionary of the words NAME=VALUE of its place) and its sample or None."""

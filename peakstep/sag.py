@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from peakstep.measure import MeasureError, command, read_rows, window_average
+from peakstep.measure import MeasureError, command, read_trace, window_average
 
 SAG_AT = 10e-6  # sag_at, edge and low of benches/supply_sag.sp
 EDGE = 1e-6
@@ -11,13 +11,6 @@ RETURN = SAG_AT + 2 * EDGE + LOW
 SETTLE = 10e-6
 STOP = 62e-6
 BEFORE = 1e-6
-
-
-def read_waveform(path):
-    samples = [(time, value) for time, value in read_rows(path, 2)]
-    if samples[-1][0] < STOP * (1 - 1e-6):
-        raise MeasureError(f"{path}: the run stops before {STOP * 1e6:g} us")
-    return samples
 
 
 def figures(samples):
@@ -35,7 +28,7 @@ def figures(samples):
 
 
 def main(folder):
-    for name, value in figures(read_waveform(Path(folder, "supply_sag_vout.txt"))).items():
+    for name, value in figures(read_trace(Path(folder, "supply_sag_vout.txt"), STOP)).items():
         print(f"{name} = {value:.5g}")
 
 

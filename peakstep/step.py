@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from peakstep.measure import MeasureError, command, read_rows, window_average
+from peakstep.measure import command, read_trace, window_average
 
 EDGES = {"heavy": 5e-6, "light": 25e-6}
 STOP = 45e-6
@@ -12,10 +12,7 @@ BAND = 0.01
 
 def read_waveform(path):
     """(time, vout) pairs from wrdata output of time and vout."""
-    samples = [(time, value) for time, value in read_rows(path, 2)]
-    if samples[-1][0] < STOP * 0.999:
-        raise MeasureError(f"{path}: the run stops before {STOP * 1e6:g} us")
-    return samples
+    return read_trace(path, STOP)
 
 
 def edge_figures(samples, start, stop):
