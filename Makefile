@@ -73,13 +73,16 @@ startup: logic
 	cd $(ROOT) && python3 -m peakstep.plot $(STARTUP_RUN) build/startup.png
 	@echo "start-up plot: build/startup.png"
 
-# the datasheet's curves on the extracted core: both step edges at fast_hot, the loop with no load, at 100 uA and 10 mA,
-# and the supply rejection and noise at each corner, all with 100 pF where one load is shown.
+# the datasheet's curves on the extracted core: both step edges and a step from 5 mA to no load at fast_hot, the
+# loop with no load, at 100 uA and 10 mA, and the supply rejection and noise at each corner, all with 100 pF
+# where one load is shown.
 # signoff sim exits 1 on the psrr stretch row, so the script checks that every run it plots is there.
 curves: logic layout
 	mkdir -p $(ROOT)/build
 	-cd $(ROOT) && signoff sim signoff/ldo.toml step --corner fast_hot --at cload=20p,100p --samples 0 \
 		--out build/curves/step > build/curves_step.log 2>&1
+	-cd $(ROOT) && signoff sim signoff/ldo.toml step_zero --corner fast_hot --at cload=20p,100p --at iload=5m --samples 0 \
+		--out build/curves/step_zero > build/curves_step_zero.log 2>&1
 	-cd $(ROOT) && signoff sim signoff/ldo.toml loop --corner $(CORNERS) --at iload=0,100u,10m --at cload=100p --samples 0 \
 		--out build/curves/loop > build/curves_loop.log 2>&1
 	-cd $(ROOT) && signoff sim signoff/ldo.toml psrr noise --corner $(CORNERS) --at cload=100p --samples 0 \

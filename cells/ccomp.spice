@@ -1,7 +1,7 @@
 * nested miller capacitors
 * Both are arrays of units under the 30 um side of the kit's mim generator, one instance a unit.
 * The top plate is on the high-impedance side.
-.subckt ccomp vout n1c pg
+.subckt ccomp vout n1c pg vss
 
 * c1, 3.93 pF
 * Twice the butterworth value at 100 uA, 100 pF, slow_cold, and near its value at fast_hot and 60 uA,
@@ -12,11 +12,15 @@ XC1b n1c vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XC1c n1c vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XC1d n1c vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* c2, 2.64 pF, near the placement's 2.48 pF at 100 uA, slow_cold: the gain margin with no load and 100 pF rises
-* with c2 (3.0 dB at 2.11 pF, 3.9 dB here) while the phase margin and the rejection at 100 kHz fall
-XC2a pg vout sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XC2b pg vout sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XC2c pg vout sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XC2d pg vout sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* c2, 3.26 pF, with its zero
+* The resistor on pg's side, 15.2 kohm at typical in two strips, puts a zero near 3 MHz that damps the
+* output pair at light load. More lets the pass device ring against pg's own capacitance near 4 MHz
+* with 20 pF, and each further 0.33 pF of c2 costs 1.2 dB of rejection at 100 kHz.
+XRz1 pg rz vss sky130_fd_pr__res_high_po w=0.69 l=15
+XRz2 rz c2t vss sky130_fd_pr__res_high_po w=0.69 l=15
+XC2a c2t vout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2b c2t vout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2c c2t vout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2d c2t vout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends ccomp

@@ -20,7 +20,7 @@ Xmf2 vin vss n1 ta pg cal cal_b pb nb mf2
 * compensation, c1 open in calibration
 Xsc1 n1c n1 cal_b cal vin vss tgate
 Xsg2 g2 pg cal_b cal vin vss tgate
-Xcc vout n1c pg ccomp
+Xcc vout n1c pg vss ccomp
 
 
 .ends core

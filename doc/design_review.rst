@@ -5,8 +5,9 @@ The plan was reviewed once before design work, and a second set of cases was rea
 The first landing was then reviewed on its netlists and waveforms (rows L1 to L4 and P1 to P5).
 Rows M1 and M2 are cases in trim_sar that no RTL simulation shows, met while its bench was built.
 Rows G1 and K1 to K5 are the findings of the design review on the landed regulator and on the
-plan's sections for the work beyond the specification. Rows N6 and N7 come from the review of the
-regulator with every block drawn, on a power-on from a supply ramp and a sag of the supply.
+plan's sections for the work beyond the specification. Rows N1, N4, N6, N7, N9 and NS1 come from the
+review of the regulator with every block drawn, on its damping at light load, a power-on from a supply
+ramp and a sag of the supply (NS1 is that review's S1, renamed here beside the earlier S1).
 Each row gives the failing case, its severity, the fix or the reason for none, and what covers it
 now. A row whose cover is not built says so.
 
@@ -283,3 +284,44 @@ now. A row whose cover is not built says so.
      - supply_sag and supply_sag_overshoot (1 and 10 mA, 100 pF, every corner): 0.32 % and
        213 mV at worst, slow_cold, 10 mA; the planted fault fault_quiet_lift (the lift switch
        of quiet drawn 10 um long) fails supply_sag.
+   * - N1
+     - The non-dominant pair is underdamped at light load: with no load and 100 pF at fast_hot the
+       loop kept 65.7 degrees of phase margin but 3.07 dB of gain margin (2.38 dB on a seed at
+       52 uA), and a 10 uA step rang with each extremum 0.63 of the last of its sign.
+     - serious
+     - A kit poly resistor of 15.2 kohm in series with C2 on its pg side, and C2 placed again at
+       3.26 pF with pg's own capacitance counted; more resistance rings against pg's capacitance
+       with 20 pF, and a larger C2 costs the supply rejection (doc/notes/light_load_damping.md).
+       The gain margin with no load at fast_hot stays under 6 dB on two seeds (5.63 and 5.94 dB),
+       listed in signoff/pending after three recorded attempts.
+     - gain_margin, gain_margin_light and gain_margin_keeper at 6 dB wherever a phase-margin row
+       stands; ring_decay at 0.25 (10 uA from no load and from 10 uA, 20 and 100 pF, every corner):
+       0.20 at worst, fast_hot, no load, 100 pF; the planted fault fault_zero_resistor (the
+       resistor drawn with a tenth of its squares) fails gain_margin_light.
+   * - N4
+     - The phase-margin rows passed at 61 to 66 degrees while the closed loop's damping ratio at
+       light load was about 0.1, and no row held the gain margin or a transient at light load.
+     - serious
+     - The loop script fails a run whose phase never reaches -180 degrees in its band, and every
+       run gives its gain margin; `make light-load` lists both margins at every point and seed.
+     - the rows of N1; the README and datasheet give the gain margin, the ring and the settling
+       after a step to no load beside the phase margin.
+   * - N9
+     - A load step to no load from 5 mA or 300 uA with 100 pF ended in a sustained swing of 371 to
+       470 mV peak-to-peak at about 620 kHz: MF2's push takes pg past the pass device's cut-off,
+       the keeper's sink pulls vout down, and the pass device turns hard on.
+     - serious
+     - The zero of N1 ends it at every corner; no bypass is drawn across the resistor, since it
+       carries at most 120 mV on the locked step's edges and 310 mV only in the step to no load,
+       where a bypass must not conduct (doc/notes/light_load_damping.md).
+     - step_zero_settle at 5 us and step_zero_ripple at 2.4 mV (5 mA and 300 uA to no load,
+       500 ns, 20 and 100 pF, every corner): 4.18 us and 0.078 mV at worst, slow_cold, 5 mA.
+   * - NS1
+     - The keeper cannot lift the gain margin at its own threshold, where its mirror carries
+       nothing, and holding the pass current nearer its threshold with no load would cost about
+       32 uA against the 60 uA budget.
+     - serious
+     - The zero of N1 leads and the keeper's gain is no lever; the margin is judged on the seeds of
+       the keeper rows at no load and at the nominal threshold, and on the 2 uA grid of
+       `make light-load`.
+     - gain_margin_keeper (three seeds at every corner); `make light-load`.

@@ -47,6 +47,48 @@ proc cap {name w n x y ntop nbot} {
     return [expr {$ox + [dict get $c bx2]}]
 }
 
+# ---------------------------------------------------------------- the zero's resistor
+
+# Two strips of the kit's poly resistor in series, joined by metal1 across their north pads, with the
+# cell's lower left corner at x y. The south pads drop to the tracks of na and nb, and the guard ring
+# to vss.
+proc zerores {l x y na nb} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l $l nx 2 m 1 guard 1]
+    load $name
+    set u [units]
+    units microns
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    select area ppolyres
+    lassign [select bbox] rx1 ry1 rx2 ry2
+    select top cell
+    select area metal1
+    lassign [select bbox] mx1 my1 mx2 my2
+    select top cell
+    select area locali
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    select clear
+    units {*}$u
+    load core
+    set ox [expr {$x - $bx1}]
+    set oy [expr {$y - $by1}]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [r5 $ox]um [r5 $oy]um
+    identify XRz
+    set xa [expr {$ox + $rx1 + 0.345}]
+    set xb [expr {$ox + $rx2 - 0.345}]
+    set pad [expr {$xa - $ox - $mx1}]
+    rect m1 [expr {$xa - $pad}] [expr {$oy + $ry2 + 0.1}] [expr {$xb + $pad}] [expr {$oy + $my2}]
+    set yp [expr {$oy + $my1 + 0.4}]
+    stub C $na $xa $yp
+    stub C $nb $xb $yp
+    set xr [expr {($xa + $xb) / 2.0}]
+    set yr [expr {$oy + $gy1 + 0.085}]
+    rect mcon [expr {$xr - 0.085}] [expr {$yr - 0.085}] [expr {$xr + 0.085}] [expr {$yr + 0.085}]
+    stub C vss $xr $yr
+    return [expr {$ox + $bx2}]
+}
+
 # ---------------------------------------------------------------- the DAC
 
 # Units, diodes and dummies in one row stacked along y, 1.5 um apart, every one w 0.5 l 20.
@@ -113,7 +155,7 @@ set NETS(N) {vss mid n1 ta push foot pull pg g2 nb qr ref tie eq cbn cal_b cal f
              sensed hyst lift_b rise boost}
 set NETS(P) {vin tail pb ta inp vref n1 mid g2 push pg pull q qr tie quiet ref dref eq_b cbn cal cal_b fb n1c
              sensed lift_b lift rise boost}
-set NETS(C) {vout cbn n1c pg q quiet vss vin rise}
+set NETS(C) {vout cbn n1c pg q quiet vss vin rise c2t}
 # nets that more than one channel holds, on the spine from x = 1 um
 set SPINE {ta inp vref n1 mid g2 push pg pull qr tie ref dref cbn cal cal_b fb n1c q quiet vss
            sensed lift_b rise boost vin}
@@ -258,9 +300,12 @@ rect nwell [expr {[lindex $pring 0] - 0.4}] [expr {[lindex $pring 1] - 0.4}] \
 set yC [expr {[lindex $pring 3] + 0.4 + 1.0 + 0.5 + 0.7 * ([llength $NETS(C)] - 1) + 0.6}]
 channel C $yC $NETS(C)
 set yc [expr {$yC + 0.8}]
-# C1 top plate on n1c and C2's on pg, the high-impedance sides; bottom plates on vout
+# C1 top plate on n1c and C2's on c2t, the high-impedance sides; bottom plates on vout
 set xc [cap XC1 22 2 $x0 $yc n1c vout]
-set xc [cap XC2 18 2 [expr {$xc + 2.0}] $yc pg vout]
+set xc [cap XC2 20 2 [expr {$xc + 2.0}] $yc c2t vout]
+# the zero's resistor beside C2, since the tracks of pg and vss must stop short of the bottom-plate
+# leads of the capacitors to its right
+set xc [zerores 15 [expr {$xc + 2.0}] $yc pg c2t]
 # mf2's coupling capacitor, top plate on q; the cancellation's capacitor has its bottom plate on quiet,
 # since quiet's track is the lowest that reaches it and the plate's substrate capacitance is welcome there
 set xc [cap XCb 10 1 [expr {$xc + 2.0}] $yc q cbn]

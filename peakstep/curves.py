@@ -10,8 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from peakstep import loopgain, step  # noqa: E402
-from peakstep.measure import MeasureError, drawn, leaf_kinds, read_rows, script  # noqa: E402
+from peakstep import loopgain, settle, step  # noqa: E402
+from peakstep.measure import MeasureError, drawn, leaf_kinds, read_rows, read_trace, script  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SIZE = (6.4, 4.8)
@@ -34,21 +34,24 @@ def caption(figure, text):
     figure.text(0.5, 0.995, text, ha="center", va="top", fontsize=7)
 
 
-def step_plot(runs, output, corner, cloads):
-    figure, axes = plt.subplots(2, 1, figsize=SIZE, dpi=DPI)
+def step_plot(runs, zero_runs, output, corner, cloads, zero_load="5m"):
+    figure, axes = plt.subplots(3, 1, figsize=(SIZE[0], 1.4 * SIZE[1]), dpi=DPI)
     for cload in cloads:
         samples = step.read_waveform(run_folder(runs, "step", corner, cload=cload) / "step_vout.txt")
-        for axis, (edge, start) in zip(axes, step.EDGES.items()):
-            window = [(1e6 * (time - start), 1e3 * value) for time, value in samples
+        zero = read_trace(run_folder(zero_runs, "step_zero", corner, cload=cload, iload=zero_load)
+                          / "step_zero_vout.txt", settle.STOP)
+        edges = [(edge, start, samples) for edge, start in step.EDGES.items()] + [("zero", settle.FALL_AT, zero)]
+        for axis, (edge, start, trace) in zip(axes, edges):
+            window = [(1e6 * (time - start), 1e3 * value) for time, value in trace
                       if start - 1e-6 <= time <= start + 8e-6]
             axis.plot([t for t, _ in window], [v for _, v in window], label=f"{cload}F", linewidth=1)
-            axis.set_title(f"{edge} edge, {'100 uA to 10 mA' if edge == 'heavy' else '10 mA to 100 uA'} in 500 ns",
-                           fontsize=9)
+            what = {"heavy": "100 uA to 10 mA", "light": "10 mA to 100 uA", "zero": f"{zero_load}A to no load"}[edge]
+            axis.set_title(f"{'step to no load' if edge == 'zero' else edge + ' edge'}, {what} in 500 ns", fontsize=9)
     for axis in axes:
         axis.set_ylabel("vout (mV)")
         axis.grid(True, linewidth=0.3)
         axis.legend(loc="upper right", fontsize=8)
-    axes[1].set_xlabel("time from the start of the edge (us)")
+    axes[-1].set_xlabel("time from the start of the edge (us)")
     caption(figure, f"step bench at {corner}, {NETLIST} (make curves)")
     figure.tight_layout(rect=(0, 0, 1, 0.97))
     figure.savefig(output)
@@ -113,11 +116,11 @@ def main(arguments=None):
     parser.add_argument("output", type=Path, help="the folder of the PNG files")
     options = parser.parse_args(arguments)
     options.output.mkdir(parents=True, exist_ok=True)
-    for part in ("step", "loop", "ac"):
+    for part in ("step", "step_zero", "loop", "ac"):
         schematic = [cell for cell, kind in leaf_kinds(options.runs / part, drawn()).items() if kind != "extracted"]
         if schematic:
             raise MeasureError(f"{options.runs / part}: the decks read the schematic of {', '.join(schematic)}")
-    step_plot(options.runs / "step", options.output / "step.png", "fast_hot", ("20p", "100p"))
+    step_plot(options.runs / "step", options.runs / "step_zero", options.output / "step.png", "fast_hot", ("20p", "100p"))
     loop_plot(options.runs / "loop", options.output / "loop.png", "slow_cold", "100p", LOOP_LOADS)
     for corner in CORNERS:
         for iload in LOOP_LOADS:

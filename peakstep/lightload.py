@@ -1,4 +1,5 @@
-"""Lowest load that keeps the phase margin, from the values of a light-load sweep of the loop bench."""
+"""Lowest load that keeps the phase margin, and both margins at every point and seed, from the values of a
+light-load sweep of the loop bench."""
 
 import argparse
 import math
@@ -12,6 +13,8 @@ from peakstep.measure import MeasureError, drawn, leaf_kinds, read_values, scrip
 
 ROW = "phase_margin_light"
 KEEPER_ROW = "phase_margin_keeper"
+GAIN_ROW = "gain_margin_light"
+KEEPER_GAIN_ROW = "gain_margin_keeper"
 FLOOR = 45.0
 STEP = 2e-6
 
@@ -54,6 +57,39 @@ def read_margins(path, corners, cloads, loads, row=ROW):
     return margins
 
 
+def read_both(path, corners, cloads, loads):
+    """{(corner, cload, sample): {load in A: (phase margin, gain margin)}}, sample None for the nominal
+    devices (the light rows) and the seeds of the keeper rows; every point needs both margins."""
+    kinds = {ROW: (0, False), GAIN_ROW: (1, False), KEEPER_ROW: (0, True), KEEPER_GAIN_ROW: (1, True)}
+    found = {}
+    for entry in read_values(path):
+        if entry.row not in kinds:
+            continue
+        index, seeded = kinds[entry.row]
+        if (entry.sample is not None) != seeded:
+            raise MeasureError(f"{path}: {entry.row} at {entry.corner} {entry.point} has sample {entry.sample}")
+        if "cload" not in entry.point or "iload" not in entry.point:
+            raise MeasureError(f"{path}: {entry.row} at {entry.corner} {entry.point} is not a light-load point")
+        key = (entry.corner, entry.point["cload"], entry.sample)
+        pair = found.setdefault(key, {}).setdefault(number(entry.point["iload"]), [None, None])
+        pair[index] = entry.value
+    wanted = sorted(number(load) for load in loads)
+    for corner in corners:
+        for cload in cloads:
+            if (corner, cload, None) not in found:
+                raise MeasureError(f"{path}: {corner} cload={cload} has no margins of the nominal devices")
+    for (corner, cload, sample), points in found.items():
+        where = f"{corner} cload={cload}" + ("" if sample is None else f" sample {sample}")
+        got = sorted(points)
+        if len(got) != len(wanted) or any(abs(a - b) > 1e-3 * max(b, 1e-9) for a, b in zip(got, wanted)):
+            raise MeasureError(f"{path}: {where} has margins at {got} A, expected {wanted} A")
+        for load, pair in points.items():
+            if None in pair:
+                kind = "phase" if pair[0] is None else "gain"
+                raise MeasureError(f"{path}: {where} has no {kind} margin at {load * 1e6:g} uA")
+    return {key: {load: tuple(pair) for load, pair in points.items()} for key, points in found.items()}
+
+
 def lowest_stable(points, floor=FLOOR):
     """The lowest load from which every heavier load of the sweep keeps the floor, or None."""
     lowest = None
@@ -93,6 +129,14 @@ def main(argv=None):
         if below:
             text += f" ({points[below[-1]]:.1f} deg at {below[-1] * 1e6:g} uA)"
         print(text)
+    both = read_both(args.values, args.corners, args.cloads, args.loads)
+    print("phase and gain margin at every point, nominal devices and seeds")
+    for (corner, cload, sample), points in sorted(both.items(), key=lambda item: (item[0][0], item[0][1], item[0][2] or 0)):
+        devices = "nominal" if sample is None else f"sample {sample}"
+        worst = min(points, key=lambda load: points[load][1])
+        print(f"{corner} cload={cload} {devices}: least gain margin {points[worst][1]:.2f} dB at {worst * 1e6:g} uA")
+        for load in sorted(points):
+            print(f"  {load * 1e6:g} uA: {points[load][0]:.1f} deg, {points[load][1]:.2f} dB")
 
 
 if __name__ == "__main__":

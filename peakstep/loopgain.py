@@ -88,8 +88,10 @@ def main(folder):
     print(f"crossover_hz = {crossover:.4g}")
     print(f"phase_margin_deg = {margin:.2f}")
     margin_db = gain_margin_db(gain)
-    if margin_db is not None:
-        print(f"gain_margin_db = {margin_db:.2f}")
+    if margin_db is None:
+        raise MeasureError(f"{folder}: the loop phase never reaches -180 degrees between "
+                           f"{gain[0][0]:g} and {gain[-1][0]:g} Hz, so the run gives no gain margin")
+    print(f"gain_margin_db = {margin_db:.2f}")
 
 
 if __name__ == "__main__":

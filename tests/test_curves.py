@@ -18,5 +18,5 @@ def test_missing_run_fails(tmp_path):
 def test_missing_curve_fails(tmp_path):
     (tmp_path / "spec" / "step" / "fast_hot_cload_20p").mkdir(parents=True)
     with pytest.raises(OSError):
-        curves.step_plot(tmp_path, tmp_path / "step.png", "fast_hot", ("20p",))
+        curves.step_plot(tmp_path, tmp_path, tmp_path / "step.png", "fast_hot", ("20p",))
     assert not (tmp_path / "step.png").exists()

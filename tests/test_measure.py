@@ -43,13 +43,26 @@ def integrator_with_pole(unity, pole):
 
 
 def test_phase_margin_of_known_loop(tmp_path):
-    # T = fu / (j f) / (1 + j f / fp) with fp = 100 kHz and fu = sqrt(2) fp crosses at fp with 45 degrees
-    write_tian(tmp_path, integrator_with_pole(math.sqrt(2) * 1e5, 1e5), 1e3, 1e3, sweep())
+    # T = fu / (j f) / (1 + j f / fp) with fp = 100 kHz and fu = sqrt(2) fp crosses at fp with 45 degrees;
+    # a double pole at 30 MHz takes 0.38 degrees there and brings the phase to -180 degrees inside the band
+    def loop(f):
+        return integrator_with_pole(math.sqrt(2) * 1e5, 1e5)(f) / (1 + 1j * f / 3e7) ** 2
+    write_tian(tmp_path, loop, 1e3, 1e3, sweep())
     result = run_module("peakstep.loopgain", tmp_path)
     assert result.returncode == 0, result.stdout
     figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
-    assert float(figures["phase_margin_deg"]) == pytest.approx(45, abs=0.3)
+    assert float(figures["phase_margin_deg"]) == pytest.approx(45 - 2 * math.degrees(math.atan(1e5 / 3e7)), abs=0.3)
     assert float(figures["crossover_hz"]) == pytest.approx(1e5, rel=0.01)
+    assert float(figures["gain_margin_db"]) > 40
+
+
+def test_loop_without_a_phase_crossing_fails(tmp_path):
+    # one pole and an integrator never reach -180 degrees, so the run has no gain margin and must fail by name
+    write_tian(tmp_path, integrator_with_pole(math.sqrt(2) * 1e5, 1e5), 1e3, 1e3, sweep())
+    result = run_module("peakstep.loopgain", tmp_path)
+    assert result.returncode == 1
+    assert "gain_margin_db" not in result.stdout
+    assert str(tmp_path) in result.stdout and "-180" in result.stdout
 
 
 def test_gain_margin_of_known_loop(tmp_path):
@@ -288,6 +301,23 @@ def test_placement_refuses_bad_input():
         butterworth.number("12x")
 
 
+def test_placement_with_the_gate_capacitance():
+    # the solved C2 must reproduce itself through gm3 C2 / (C2 + Cpg), and Cpg of zero changes nothing
+    args = (20e-6, 5e-6, 15e-6, 2.02e-3, 100e-12, 0.5)
+    assert butterworth.placement_with_gate(*args, 0.0) == pytest.approx(butterworth.placement(*args))
+    gbw, c1, c2 = butterworth.placement_with_gate(*args, 1e-12)
+    again = butterworth.placement(20e-6, 5e-6, 15e-6, 2.02e-3 * c2 / (c2 + 1e-12), 100e-12, 0.5)
+    assert (gbw, c1, c2) == pytest.approx(again, rel=1e-5)
+    assert c2 > 2.02e-12 and gbw < 5e6
+
+
+def test_zero_of_the_resistor():
+    # 1 / (2 pi C2 (Rz - 1 / gm3)) with 1 / gm3 of 1 kohm
+    assert butterworth.zero_hz(1e-3, 1e-12, 1e3 + 1e6 / (2 * math.pi)) == pytest.approx(1e6)
+    with pytest.raises(ValueError):
+        butterworth.zero_hz(1e-3, 1e-12, 900)
+
+
 # held-code drift
 
 def test_held_code_levels():
@@ -380,9 +410,15 @@ def test_light_load_missing_and_garbled_input(tmp_path):
                               capture_output=True, text=True)
 
     assert run().returncode == 1
+    both = [("phase_margin_light", "typical cload=20p iload=5u", 70), ("gain_margin_light", "typical cload=20p iload=5u", 9),
+            ("phase_margin_light", "typical cload=100p iload=5u", 70), ("gain_margin_light", "typical cload=100p iload=5u", 7)]
+    write_values(values, both)
+    assert run("5u").returncode == 0
+    # a point without its gain margin
+    write_values(values, both[:3])
+    assert run("5u").returncode == 1
     write_values(values, [("phase_margin_light", "typical cload=20p iload=5u", 70),
                           ("phase_margin_light", "typical cload=100p iload=5u", 70)])
-    assert run("5u").returncode == 0
     # a point that did not run, a point not asked for, a garbled value, a point without its load
     assert run("5u", "10u").returncode == 1
     write_values(values, [("phase_margin_light", "typical cload=20p iload=5u", 70)])
@@ -393,6 +429,29 @@ def test_light_load_missing_and_garbled_input(tmp_path):
     write_values(values, [("phase_margin_light", "typical cload=20p iload=5u", 70),
                           ("phase_margin_light", "typical cload=100p", 70)])
     assert run("5u").returncode == 1
+
+
+def test_light_load_lists_both_margins_of_every_seed(tmp_path):
+    values = tmp_path / "values.csv"
+    rows = []
+    for load, phase, gain in (("0", 60, 7.5), ("10u", 62, 8.0)):
+        rows += [("phase_margin_light", f"fast_hot cload=100p iload={load}", phase),
+                 ("gain_margin_light", f"fast_hot cload=100p iload={load}", gain)]
+        for sample in (1, 2):
+            rows += [("phase_margin_keeper", f"fast_hot cload=100p iload={load} sample {sample}", phase - sample),
+                     ("gain_margin_keeper", f"fast_hot cload=100p iload={load} sample {sample}", gain - sample)]
+    write_values(values, rows)
+    both = lightload.read_both(values, ["fast_hot"], ["100p"], ["0", "10u"])
+    assert both[("fast_hot", "100p", None)][0.0] == (60, 7.5)
+    assert [both[("fast_hot", "100p", 2)][load] for load in sorted(both[("fast_hot", "100p", 2)])] == [(58, 5.5), (60, 6.0)]
+    result = subprocess.run([sys.executable, "-m", "peakstep.lightload", str(values), "--corners", "fast_hot",
+                             "--cloads", "100p", "--loads", "0,10u"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    assert "fast_hot cload=100p sample 2: least gain margin 5.50 dB at 0 uA" in result.stdout
+    # a seed that lost one of its points
+    write_values(values, rows[:-1])
+    with pytest.raises(MeasureError):
+        lightload.read_both(values, ["fast_hot"], ["100p"], ["0", "10u"])
 
 
 # blocks at the crossings

@@ -30,19 +30,25 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.02 mV | typical sample 8 | extracted leaves |
 | error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 3.12 mV | fast_hot sample 3 | extracted leaves |
 | enable to trimmed output within 1 % | 100 us | 46.4 us | slow_cold | extracted leaves |
-| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 65.6 deg | slow_cold, 10 mA, 100 pF | extracted leaves |
-| phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 62.6 deg | slow_cold, no load, 100 pF | extracted leaves |
-| phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner | 45 deg | 58.2 deg | slow_cold, no load, 100 pF, sample 2 | extracted leaves |
+| phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 64.2 deg | slow_cold, 10 mA, 100 pF | extracted leaves |
+| phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 61.1 deg | slow_cold, no load, 100 pF | extracted leaves |
+| phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner | 45 deg | 58.7 deg | slow_cold, no load, 100 pF, sample 3 | extracted leaves |
+| gain margin, 100 uA to 10 mA, 20 and 100 pF | 6 dB | 11.9 dB | fast_hot, 100 uA, 100 pF | extracted leaves |
+| gain margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 6 dB | 6.48 dB | fast_hot, no load, 100 pF | extracted leaves |
+| gain margin with no load and at 52 uA, three seeds at each corner (missed, in signoff/pending) | 6 dB | 5.63 dB | fast_hot, no load, 100 pF, sample 2 | extracted leaves |
+| ring of a 10 uA load step from no load and from 10 uA, 20 and 100 pF: each extremum against the last of its sign | 0.25 | 0.20 | fast_hot, no load, 100 pF | extracted leaves |
+| settling within 1 % after a 500 ns step to no load from 5 mA and from 300 uA, 20 and 100 pF | 5 us | 4.18 us | slow_cold, 5 mA, 100 pF | extracted leaves |
+| peak-to-peak of vout over the last 20 us of 40 after that step | 2.4 mV | 0.078 mV | slow_cold, 5 mA, 20 pF | extracted leaves |
 | supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves |
 | error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 1.71 mV | slow_cold | extracted leaves |
 | error from 10 us after vin returns from 20 us at 1.30 V, code held, 1 and 10 mA, 100 pF | 1 % | 0.32 % | slow_cold, 10 mA | extracted leaves |
 | rise of vout above its level before that sag | 300 mV | 213 mV | slow_cold, 10 mA | extracted leaves |
-| undershoot, both edges | 300 mV | 282 mV | fast_hot, 100 pF | extracted leaves |
-| overshoot, both edges | 300 mV | 207 mV | fast_hot, 20 pF | extracted leaves |
-| undershoot, three seeds at slow_cold and fast_hot | 300 mV | 295 mV | fast_hot, 100 pF, sample 2 | extracted leaves |
-| overshoot, three seeds at slow_cold and fast_hot | 300 mV | 214 mV | fast_hot, 20 pF, sample 2 | extracted leaves |
-| recovery after the heavy edge | 5 us | 1.50 us | slow_cold, 20 pF | extracted leaves |
-| recovery after the light edge | 5 us | 2.05 us | fast_hot, 100 pF | extracted leaves |
+| undershoot, both edges | 300 mV | 263 mV | fast_hot, 20 pF | extracted leaves |
+| overshoot, both edges | 300 mV | 208 mV | fast_hot, 20 pF | extracted leaves |
+| undershoot, three seeds at slow_cold and fast_hot | 300 mV | 265 mV | fast_hot, 20 pF, sample 3 | extracted leaves |
+| overshoot, three seeds at slow_cold and fast_hot | 300 mV | 210 mV | fast_hot, 20 pF, sample 3 | extracted leaves |
+| recovery after the heavy edge | 5 us | 1.72 us | slow_cold, 20 pF | extracted leaves |
+| recovery after the light edge | 5 us | 1.92 us | fast_hot, 100 pF | extracted leaves |
 | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves |
 | quiescent current at 100 uA, clock stopped | 30 uA | 10.06 uA | typical | extracted leaves |
 | model against transistors, trim code, 16 seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves |
@@ -60,12 +66,12 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | keeper's sink with the pass device at 100 uA | 20 nA | 1.74 nA | fast_hot | extracted keeper alone, `signoff run signoff/keeper.toml` |
 | error before trim (code 10000), 200 seeds a corner, `make spread` |  | 18.6 mV | fast_hot | model on block runs, core alone extracted |
 | error after trim, 200 seeds a corner, `make spread` | 10 mV | 6.04 mV | fast_hot | model on block runs, core alone extracted |
-| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 27.3 dB | slow_cold, 100 pF | extracted leaves |
-| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 173 uVrms | fast_hot | extracted leaves |
-| undershoot, both edges (stretch, missed) | 200 mV | 282 mV | fast_hot, 100 pF | extracted leaves |
-| overshoot, both edges (stretch, missed) | 200 mV | 207 mV | fast_hot, 20 pF | extracted leaves |
+| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 26.1 dB | slow_cold, 100 pF | extracted leaves |
+| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 166 uVrms | fast_hot | extracted leaves |
+| undershoot, both edges (stretch, missed) | 200 mV | 263 mV | fast_hot, 20 pF | extracted leaves |
+| overshoot, both edges (stretch, missed) | 200 mV | 208 mV | fast_hot, 20 pF | extracted leaves |
 
-The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the supply current with no load, the power-on from a supply ramp and the supply sag, and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. The gain margin with 100 pF is the thin figure: 3.1 dB with no load at fast_hot on the nominal devices (the loop script of phase_margin_light, `signoff run signoff/ldo.toml`) and 2.8 dB with no load on three seeds, with every leaf extracted, and it was 2.4 dB at worst over the seeds of `make light-load` (fast_hot, 48 uA, near that seed's threshold), which was not rerun after the lift and boost of MF2's nodes were drawn; it has no row (doc/design.md, Load range). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
+The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the gain margin, the ring and the step to no load, the supply current with no load, the power-on from a supply ramp and the supply sag, and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. A resistor in series with C2 puts a zero under the non-dominant pair, so the loop is damped at light load as well as stable by its phase margin: the gain margin, the ring of a 10 uA step and the settling after a step to no load have rows beside the phase margin (doc/notes/light_load_damping.md). The gain margin with no load and 100 pF at fast_hot stays under 6 dB on two of the three seeds (5.63 and 5.94 dB) and stands in signoff/pending, since more resistance rings with 20 pF and a larger C2 or C1 costs the supply rejection. The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
 The model's rows compare its prediction with the same seed's start-up with every leaf extracted, and the spread's figures come from doc/spread.csv (`make spread`, outside CI, last run with the core alone drawn); doc/design.md describes both. The slacks and violations come from the kit's stock OpenROAD flow on sky130_fd_sc_hd, run by the flow bench, with the slow Liberty at ss, -40 C, 1.60 V and the fast one at ff, -40 C, 1.95 V. What is not met stands in signoff/pending, and CI prints that list.
 
@@ -75,7 +81,7 @@ Every analog block is drawn as its own leaf by a script in layout/ (`make layout
 
 | leaf | size (um) | area (um2) | picture |
 |---|---|---|---|
-| core | 269.8 by 133.3 | 35,969 | doc/core_layout.png |
+| core | 269.8 by 134.0 | 36,158 | doc/core_layout.png |
 | pass | 59.4 by 13.2 | 783 | doc/pass_layout.png |
 | divider | 12.9 by 176.8 | 2,258 | doc/divider_layout.png |
 | bias | 58.1 by 8.4 | 490 | doc/bias_layout.png |
@@ -127,11 +133,11 @@ On a fresh machine of the project's kind:
 | `make shift` | runs the sign-off benches on the schematics and with every drawn leaf extracted, and writes doc/extraction_shift.md with the wiring of the loop's nodes |
 | `make startup` | builds the logic, runs the whole regulator at typical with its logic in ngspice, prints ready time, code and error, and draws build/startup.png |
 | `make test` | builds the logic and runs the tests (pytest) |
-| `make light-load` | sweeps the loop from no load to 100 uA at each corner with every leaf extracted, with a 2 uA grid from 0.4 to 1.5 times the keeper's threshold, and prints the lowest load that keeps 45 degrees |
+| `make light-load` | sweeps the loop from no load to 100 uA at each corner with every leaf extracted, with a 2 uA grid from 0.4 to 1.5 times the keeper's threshold, prints the lowest load that keeps 45 degrees, and lists the phase and gain margin at every point on the nominal devices and on the three seeds of the keeper rows |
 | `make crossings` | runs each block's bench at the crossings of the ranges and writes doc/crossings.md |
 | `make loop-mc` | runs the loop (no load, the keeper's threshold, 70 and 100 uA) and the quiescent current on 16 mismatch seeds at each corner and writes doc/mismatch.md |
 | `make spread` | runs the model's block runs on 200 seeds at each corner on the extracted leaves, eight at a time, and writes doc/spread.csv and doc/spread.png |
-| `make curves` | runs the step, loop, psrr and noise benches with every leaf extracted at the corners that the datasheet shows and draws doc/step.png, doc/loop.png and doc/psrr_noise.png |
+| `make curves` | runs the step, step-to-no-load, loop, psrr and noise benches with every leaf extracted at the corners that the datasheet shows and draws doc/step.png, doc/loop.png and doc/psrr_noise.png |
 | `make flow` | takes trim_sar through the stock OpenROAD flow on sky130hd into build/flow and prints its slacks and violations |
 | `signoff sim signoff/ldo.toml logic` | runs the logic bench and the reset test in Verilator and Icarus and prints their failures and unknown outputs |
 | `make branches`, `make operating` | print every branch current and the loop's gm values at each corner, on the schematic only |

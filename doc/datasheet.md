@@ -81,11 +81,11 @@ Every figure in this table is the worst over the corners, load points and mismat
 | trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 2.32 mV | typical sample 7 | extracted leaves | signoff run |
 | trim_error | error after trim, three seeds, 1 mA | 10 mV | 3.14 mV | fast_hot sample 3 | extracted leaves | signoff run |
 | startup | enable to vout within 1 % | 100 us | 46.4 us | slow_cold | extracted leaves | signoff run |
-| phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 65.6 deg | slow_cold, 10 mA, 100 pF | extracted leaves | signoff run |
-| undershoot | undershoot over both edges | 300 mV | 282 mV | fast_hot, 100 pF | extracted leaves | signoff run |
-| overshoot | overshoot over both edges | 300 mV | 207 mV | fast_hot, 20 pF | extracted leaves | signoff run |
-| recovery_heavy | recovery to 1 % after the heavy edge | 5 us | 1.50 us | slow_cold, 20 pF | extracted leaves | signoff run |
-| recovery_light | recovery to 1 % after the light edge | 5 us | 2.05 us | fast_hot, 100 pF | extracted leaves | signoff run |
+| phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 64.2 deg | slow_cold, 10 mA, 100 pF | extracted leaves | signoff run |
+| undershoot | undershoot over both edges | 300 mV | 263 mV | fast_hot, 20 pF | extracted leaves | signoff run |
+| overshoot | overshoot over both edges | 300 mV | 208 mV | fast_hot, 20 pF | extracted leaves | signoff run |
+| recovery_heavy | recovery to 1 % after the heavy edge | 5 us | 1.72 us | slow_cold, 20 pF | extracted leaves | signoff run |
+| recovery_light | recovery to 1 % after the light edge | 5 us | 1.92 us | fast_hot, 100 pF | extracted leaves | signoff run |
 | dropout | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves | signoff run |
 | quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 10.06 uA | typical | extracted leaves | signoff run |
 | model_code_typical | model against transistors, trim code, ten seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves | signoff run |
@@ -106,21 +106,27 @@ Every figure in this table is the worst over the corners, load points and mismat
 | tail_reference | ea1's tail current from the bias mirror | 1.8 to 2.2 uA | 1.944 uA | slow_cold | extracted bias alone | signoff run signoff/bias.toml |
 | keeper_no_load_sink | keeper's sink with no load | 50 uA | 27.75 uA | fast_hot | extracted keeper alone | signoff run signoff/keeper.toml |
 | keeper_off_light | keeper's sink with the pass device at 100 uA | 20 nA | 1.74 nA | fast_hot | extracted keeper alone | signoff run signoff/keeper.toml |
-| phase_margin_light | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 62.6 deg | slow_cold, no load, 100 pF | extracted leaves | signoff run |
-| phase_margin_keeper | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner, 20 and 100 pF | 45 deg | 58.2 deg | slow_cold, no load, 100 pF, sample 2 | extracted leaves | signoff run |
+| phase_margin_light | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 61.1 deg | slow_cold, no load, 100 pF | extracted leaves | signoff run |
+| phase_margin_keeper | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner, 20 and 100 pF | 45 deg | 58.7 deg | slow_cold, no load, 100 pF, sample 3 | extracted leaves | signoff run |
+| gain_margin | gain margin, 100 uA to 10 mA, 20 and 100 pF | 6 dB | 11.9 dB | fast_hot, 100 uA, 100 pF | extracted leaves | signoff run |
+| gain_margin_light | gain margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 6 dB | 6.48 dB | fast_hot, no load, 100 pF | extracted leaves | signoff run |
+| gain_margin_keeper (missed) | gain margin with no load and at 52 uA, three seeds at each corner, 20 and 100 pF | 6 dB | 5.63 dB | fast_hot, no load, 100 pF, sample 2 | extracted leaves | signoff run |
+| ring_decay | ring of a 10 uA load step from no load and from 10 uA, 20 and 100 pF: each extremum against the last of its sign | 0.25 | 0.20 | fast_hot, no load, 100 pF | extracted leaves | signoff run |
+| step_zero_settle | settling within 1 % after a 500 ns step to no load from 5 mA and from 300 uA, 20 and 100 pF | 5 us | 4.18 us | slow_cold, 5 mA, 100 pF | extracted leaves | signoff run |
+| step_zero_ripple | peak-to-peak of vout over the last 20 us of 40 after that step | 2.4 mV | 0.078 mV | slow_cold, 5 mA, 20 pF | extracted leaves | signoff run |
 | supply_no_load | supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves | signoff run |
 | power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 1.71 mV | slow_cold | extracted leaves | signoff run |
 | power_on_ready | ready high 100 us after that ramp | high | high | every corner | extracted leaves | signoff run |
 | supply_sag | error against vout before the sag, from 10 us after vin returns from 20 us at 1.30 V, code held, 100 pF | 1 % | 0.32 % | slow_cold, 10 mA | extracted leaves | signoff run |
 | supply_sag_overshoot | rise of vout above its level before that sag | 300 mV | 213 mV | slow_cold, 10 mA | extracted leaves | signoff run |
-| undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 295 mV | fast_hot, 100 pF, sample 2 | extracted leaves | signoff run |
-| overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 214 mV | fast_hot, 20 pF, sample 2 | extracted leaves | signoff run |
+| undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 265 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
+| overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 210 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
 | trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 5.02 mV | typical sample 8 | extracted leaves | signoff run |
 | trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 3.12 mV | fast_hot sample 3 | extracted leaves | signoff run |
-| psrr (stretch) | supply rejection at 100 kHz, 10 mA | 26 dB | 27.3 dB | slow_cold, 100 pF | extracted leaves | signoff run |
-| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 173 uVrms | fast_hot, 100 pF | extracted leaves | signoff run |
-| undershoot_target (stretch, missed) | undershoot over both edges | 200 mV | 282 mV | fast_hot, 100 pF | extracted leaves | signoff run |
-| overshoot_target (stretch, missed) | overshoot over both edges | 200 mV | 207 mV | fast_hot, 20 pF | extracted leaves | signoff run |
+| psrr (stretch) | supply rejection at 100 kHz, 10 mA | 26 dB | 26.1 dB | slow_cold, 100 pF | extracted leaves | signoff run |
+| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 166 uVrms | fast_hot, 100 pF | extracted leaves | signoff run |
+| undershoot_target (stretch, missed) | undershoot over both edges | 200 mV | 263 mV | fast_hot, 20 pF | extracted leaves | signoff run |
+| overshoot_target (stretch, missed) | overshoot over both edges | 200 mV | 208 mV | fast_hot, 20 pF | extracted leaves | signoff run |
 
 The error rows hold |vout - 1.200 V| at 1 mA after the whole circuit has started up with its logic in ngspice through d_cosim. The seeds are fixed mismatch draws, the same for every run. The slow and fast Liberty of the flow rows are the kit's sky130_fd_sc_hd libraries at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, the slowest and fastest within the supply and temperature ranges. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. The rows of the project's own were added by its design reviews: the margin below the specified minimum load, with no load and at the keeper's threshold on seeds, the supply current with no load, the load step on seeds and at 200 mV, the drift of a held code over temperature, the DAC's range on the drawn core alone, and one row on each other drawn leaf alone.
 
@@ -150,18 +156,20 @@ The compensation follows the third-order Butterworth placement of nested Miller 
 | gm2 | 4.81 uS | 5.09 uS | |
 | gmf2 | 19.7 uS | 20.2 uS | |
 | gm3 | 2.02 mS | 0.779 mS, 0.387 of it the pass device | |
-| GBW, (gm3 - gm2e) / 4 CL | 795 kHz | 300 kHz | crossover 329 kHz at 100 uA, 310 kHz at 10 mA, 362 kHz with no load |
+| GBW, (gm3 - gm2e) / 4 CL | 795 kHz | 300 kHz | crossover 310 kHz at 100 uA, 293 kHz at 10 mA, 337 kHz with no load |
 | C1, beta gm1 / GBW | 1.97 pF | 5.22 pF | 3.93 pF drawn |
-| C2, gm2e gm3 / 2 GBW (gm3 - gm2e) | 2.48 pF | 6.95 pF | 2.64 pF drawn |
-| phase margin | about 60 deg | about 60 deg | 66.6 deg at 100 uA, 66.0 deg at 10 mA, 63.2 deg with no load |
+| C2, gm2e gm3 / 2 GBW (gm3 - gm2e) | 2.48 pF | 6.95 pF | 3.26 pF drawn |
+| C2 with pg's own 1.0 pF counted, gm3 C2 / (C2 + Cpg) in place of gm3 | 3.27 pF | 7.90 pF | 3.26 pF drawn |
+| zero of Rz in series with C2, 1 / 2 pi C2 (Rz - 1 / gm3) | 3.32 MHz | 3.51 MHz | Rz 15.2 kohm drawn |
+| phase margin | about 60 deg | about 60 deg | 64.6 deg at 100 uA, 64.2 deg at 10 mA, 61.1 deg with no load |
 
-C1 is drawn at twice its placed value at 100 uA, which moved the output pole of the lightest loads above the crossover at fast_hot before the keeper was built, and between the two placements. With the keeper a smaller C1 of 3.41 pF still kept 45 degrees from no load, but left 1.6 dB of gain margin there, so C1 stays. C2 was placed again by a sweep of the extracted core and is drawn near the placement at 100 uA, where it trades the gain margin with no load against the phase margin and the supply rejection (doc/design.md, Loop sizing). The crossover is about 0.31 to 0.41 MHz at every corner:
+C1 is drawn at twice its placed value at 100 uA, which moved the output pole of the lightest loads above the crossover at fast_hot before the keeper was built, and between the two placements. With the keeper a smaller C1 of 3.41 pF still kept 45 degrees from no load, but left 1.6 dB of gain margin there, so C1 stays. C2 is drawn at 3.26 pF, the placement at 100 uA once pg's own capacitance is counted, with a resistor of 15.2 kohm in series on its pg side whose zero near 3.3 to 3.5 MHz damps the output pair at light load, where the placement would ask for two and a half times that C2. A larger C2 or resistor would buy gain margin with no load, but costs the supply rejection at 100 kHz or lets the pass device ring against pg's own capacitance with 20 pF (doc/notes/light_load_damping.md). The crossover is about 0.31 to 0.41 MHz at every corner:
 
 | corner | crossover with no load / 100 uA / 10 mA, 100 pF (kHz) | phase margin with no load / 100 uA / 10 mA, 100 pF (deg) |
 |---|---|---|
-| typical | 379 / 349 / 328 | 65.2 / 67.7 / 68.2 |
-| slow_cold | 362 / 329 / 310 | 63.2 / 66.6 / 66.0 |
-| fast_hot | 413 / 384 / 357 | 66.3 / 68.3 / 69.4 |
+| typical | 359 / 333 / 312 | 62.4 / 65.4 / 66.1 |
+| slow_cold | 337 / 310 / 293 | 61.1 / 64.6 / 64.2 |
+| fast_hot | 395 / 369 / 343 | 63.2 / 65.6 / 67.1 |
 
 ![loop gain and phase at slow_cold, 100 pF](loop.png)
 
@@ -175,10 +183,13 @@ Below 100 uA the output pole gm3/CL falls with the pass current while the crosso
 |---|---|---|---|---|
 | keeper's threshold T (uA) | 40.7 | 51.5 | 64.0 | keeper block bench, `make crossings`, schematic |
 | keeper's reference, added at 100 uA and 10 mA (uA) | 0.46 | 0.47 | 0.48 | the same |
-| supply current with no load, 100 pF (uA) | 28.5 | 34.0 | 39.4 | supply_no_load, signoff run, extracted leaves |
+| supply current with no load, 100 pF (uA) | 28.9 | 34.4 | 39.9 | supply_no_load, signoff run, extracted leaves |
 | lowest load that keeps 45 degrees, 20 and 100 pF | 0 uA | 0 uA | 0 uA | `make light-load`, extracted leaves |
-| phase margin with no load, 100 pF (deg) | 63.2 | 65.2 | 66.3 | phase_margin_light, signoff run, extracted leaves |
-| gain margin with no load, 100 pF (dB) | 4.9 | 4.1 | 3.3 | the same runs' loop script |
+| phase margin with no load, 100 pF (deg) | 61.1 | 62.4 | 63.2 | phase_margin_light, signoff run, extracted leaves |
+| gain margin with no load, 100 pF (dB) | 8.93 | 7.56 | 6.48 | gain_margin_light, the same run |
+| gain margin with no load, 100 pF, three seeds, worst (dB) | 6.47 | 6.59 | 5.63 | gain_margin_keeper, the same run |
+| ring decay of a 10 uA step from no load and from 10 uA, 100 pF, worst | 0.03 | 0.10 | 0.20 | ring_decay, the same run |
+| settling after a step from 5 mA to no load, 100 pF (us) | 4.18 | 3.84 | 3.82 | step_zero_settle, the same run |
 
 `make light-load` sweeps the loop bench with every analog block extracted at 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and on a 2 uA grid from 0.4 to 1.5 times the nominal threshold of 52 uA, on the nominal devices and on three seeds, and keeps at least 63.2 degrees on the nominal devices and 60.6 degrees on the seeds. Over 16 seeds at each corner (keeper block bench, schematic, design notes, Load range) the threshold spans 28.0 to 79.7 uA at three deviations, above the 20 to 30 uA that the loop needs on the pass device alone and under 100 uA, so the quiescent row and the trim at 1 mA see only the reference. The gain margin with 100 pF is the loop's thinnest figure: 3.1 dB at worst with no load over the seeds, and 2.4 dB at worst over the sweep, on a seed at fast_hot and 48 uA, near that seed's threshold; from 100 uA up it is 8 dB or more.
 
@@ -230,7 +241,7 @@ Every analog block is drawn as a leaf of its own in Magic from the kit's device 
 
 | leaf | size (um) | area (um2) | its own row, worst | configuration |
 |---|---|---|---|---|
-| core | 269.8 by 133.3 | 35,969 | DAC's range at the input 17.0 mV, at least 15 mV | signoff/core.toml |
+| core | 269.8 by 134.0 | 36,158 | DAC's range at the input 17.0 mV, at least 15 mV | signoff/core.toml |
 | pass | 59.4 by 13.2 | 783 | pg at 13 mA 0.365 V (slow_cold, -40 C), at least 0.35 V | signoff/pass.toml |
 | divider | 12.9 by 176.8 | 2,258 | fb's phase behind vout at 1 MHz 4.60 degrees (slow_cold), at most 10 | signoff/divider.toml |
 | bias | 58.1 by 8.4 | 490 | ea1's tail current 1.944 to 2.033 uA, 1.8 to 2.2 uA | signoff/bias.toml |
@@ -264,8 +275,8 @@ The divider: ten straight 0.69 by 160 um res_high_po strips, the halves interlea
 
 ## Limitations
 
-- The gain margin with 100 pF is 3.3 dB with no load at fast_hot on the nominal devices (signoff run), 3.1 dB with no load on three seeds, and 2.4 dB at worst over the light-load sweep's seeds, at fast_hot and 48 uA (`make light-load`), all with every analog block extracted (Light load); it has no row.
-- The load step keeps 26 mV of its 300 mV undershoot limit at fast_hot with 100 pF, and misses the 200 mV aimed at by the project's stretch rows, undershoot_target by 74 mV and overshoot_target by 5 mV (signoff/pending).
+- The gain margin with no load and 100 pF at fast_hot is 5.63 and 5.94 dB on two of the three seeds of gain_margin_keeper, under its 6 dB (6.48 dB on the nominal devices), with every analog block extracted (signoff/pending, doc/notes/light_load_damping.md).
+- The load step keeps 37 mV of its 300 mV undershoot limit at fast_hot with 20 pF, and misses the 200 mV aimed at by the project's stretch rows, undershoot_target by 63 mV and overshoot_target by 8 mV (signoff/pending).
 - The core is 269.8 um wide, over the 200 um planned, and the drawn keeper's mirror node is 0.18 pF, over the 0.13 pF aimed at (signoff/pending).
 - The leaves are not yet placed together: the nets between them carry estimated wire loads, and the pass array's strap resistance is reckoned by hand.
 - The kit's netlists of sky130_fd_sc_hd give no junction areas, so ctrl's cells are simulated without them.

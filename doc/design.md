@@ -29,9 +29,9 @@ The transconductances come from the operating bench (benches/operating.sp, an op
 | phase margin with no load, schematic / extracted (deg) | 72.4 / 65.5 | 70.8 / 63.6 | 73.7 / 66.6 |
 | gain margin with no load, schematic / extracted (dB) | 5.9 / 4.5 | 7.1 / 5.3 | 5.1 / 3.9 |
 
-The placement is printed by `python3 -m peakstep.butterworth` with the gm values of the table, for instance `--gm1 19.674e-6 --gm2 4.809e-6 --gmf2 19.683e-6 --gm3 2.0226e-3 --cload 100e-12` at slow_cold and 100 uA. C1 is drawn at 3.93 pF, twice the slow_cold placement at 100 uA and near the placement at fast_hot and 60 uA without the keeper, because the output pole fell under the crossover below 100 uA with the slow_cold value (doc/notes/light_load_margin.md). With the keeper the loop runs from no load, where the placement asks for about 4.5 to 5.2 pF of C1. C1 of 3.41 pF fits the keeper's window but leaves 1.6 dB of gain margin with no load, so C1 stays (doc/notes/c1_gain_margin.md). C2 was placed again by a sweep of the extracted core from 1.18 to 4.67 pF and is drawn at 2.64 pF, near the slow_cold placement at 100 uA and well under the placement with no load: a larger C2 raises the gain margin with no load and lowers the phase margin and the supply rejection (the same note). Both capacitors are arrays of four MIM units, because the kit's generator stops at 30 um a side, and both exceed the capacitance of their nodes: pg carries 1.0 to 1.5 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
+The placement is printed by `python3 -m peakstep.butterworth` with the gm values of the table, for instance `--gm1 19.674e-6 --gm2 4.809e-6 --gmf2 19.683e-6 --gm3 2.0226e-3 --cload 100e-12` at slow_cold and 100 uA. C1 is drawn at 3.93 pF, twice the slow_cold placement at 100 uA and near the placement at fast_hot and 60 uA without the keeper, because the output pole fell under the crossover below 100 uA with the slow_cold value (doc/notes/light_load_margin.md). With the keeper the loop runs from no load, where the placement asks for about 4.5 to 5.2 pF of C1. C1 of 3.41 pF fits the keeper's window but leaves 1.6 dB of gain margin with no load, so C1 stays (doc/notes/c1_gain_margin.md). C2 is drawn at 3.26 pF with a kit poly resistor of 15.2 kohm in series on its pg side. pg's own capacitance divides what C2 returns to the pass gate, so above pg's pole the output stage acts as gm3 C2 / (C2 + Cpg); with Cpg of 1.0 pF the placement at slow_cold and 100 uA asks for 3.27 pF (`python3 -m peakstep.butterworth ... --cpg 1.0p --rz 15.2k --c2 3.26p`, which also prints the zero, 3.3 MHz there and 3.5 MHz with no load). With no load the placement asks for 7.9 to 8.9 pF, which the supply rejection forbids, since each further 0.33 pF of C2 costs about 1.2 dB at 100 kHz; the resistor's zero damps the output pair there instead. More resistance than about 15 kohm lets the pass device ring against pg's capacitance near 4 MHz with 20 pF. doc/notes/light_load_damping.md has the attempts and their figures, and doc/notes/c1_gain_margin.md the earlier sweep of C2 without the resistor. Both capacitors are arrays of four MIM units, because the kit's generator stops at 30 um a side, and both exceed the capacitance of their nodes: pg carries 1.0 to 1.5 pF of gate capacitance (doc/notes/pass.md), and n1 an estimated 0.3 pF, most of it the 200 fF coupling capacitor of MF2.
 
-The supply rejection at 100 kHz follows the loop gain there and the part of vin that pg follows without help from the loop. With C1 doubled it fell from 27.1 dB to 20.9 dB at slow_cold and 100 pF on the schematic; MF2's pull device, whose gate follows n1 and not vin, was the main entry of the ripple, and two copies of it, whose gate is held to vss by a capacitor above the tie's corner, now cancel it (doc/notes/psrr_tracking.md). The psrr row gives 27.0 dB at slow_cold with every leaf extracted and C2 at 2.64 pF (27.2 dB with the core alone drawn; the Results table of the README names the run).
+The supply rejection at 100 kHz follows the loop gain there and the part of vin that pg follows without help from the loop. With C1 doubled it fell from 27.1 dB to 20.9 dB at slow_cold and 100 pF on the schematic; MF2's pull device, whose gate follows n1 and not vin, was the main entry of the ripple, and two copies of it, whose gate is held to vss by a capacitor above the tie's corner, now cancel it (doc/notes/psrr_tracking.md). The psrr row gave 27.0 dB at slow_cold with every leaf extracted and C2 at 2.64 pF, and gives 26.1 dB with C2 at 3.26 pF and its resistor (27.2 dB with the core alone drawn; the Results table of the README names the run).
 
 ## Load range
 
@@ -47,7 +47,7 @@ T is 40.7, 51.5 and 64.0 uA at slow_cold, typical and fast_hot, and three deviat
 | slow_cold | 0 uA | 0 uA | 28.5 uA |
 | fast_hot | 0 uA | 0 uA | 39.4 uA |
 
-The supply current with no load is the project's row supply_no_load (at most 60 uA, the loop bench's supply at no load and 100 pF). The gain margin with 100 pF is the thinner figure: 3.3 dB with no load at fast_hot on the nominal devices (the loop script of phase_margin_light, `signoff run signoff/ldo.toml`), 3.1 dB with no load on the three seeds of phase_margin_keeper, and 2.4 dB at worst over the seeds of `make light-load` (fast_hot, 48 uA, sample 2, near that seed's threshold), all with every analog block extracted, against 8 dB and more from 100 uA up. With the core alone drawn it had been 3.9 dB nominal and 3.6 dB over the seeds with no load. It has no row (doc/notes/c1_gain_margin.md, doc/notes/keeper_layout.md).
+The supply current with no load is the project's row supply_no_load (at most 60 uA, the loop bench's supply at no load and 100 pF). The rows gain_margin, gain_margin_light and gain_margin_keeper hold the gain margin at 6 dB wherever a phase-margin row stands. With every analog block extracted (`signoff sim signoff/ldo.toml loop`), the gain margin with 100 pF is 6.48 dB with no load at fast_hot on the nominal devices, 11.9 dB or more from 100 uA up, and 5.63 and 5.94 dB with no load at fast_hot on two of the three seeds of gain_margin_keeper, which stand in signoff/pending. Before the resistor it had been 3.07 dB nominal and 2.38 dB on a seed (doc/notes/light_load_damping.md).
 
 ## Blocks
 
@@ -158,13 +158,13 @@ Every analog block is drawn as a leaf of its own by a short Magic script in layo
 
 | leaf | size (um) | area (um2) | wiring (fF) | configuration | its own row, worst |
 |---|---|---|---|---|---|
-| core | 269.8 by 133.3 | 35,969 | 2718 | signoff/core.toml | DAC's range at the input 17.0 mV (slow_cold), at least 15 mV |
+| core | 269.8 by 134.0 | 36,158 | 2722 | signoff/core.toml | DAC's range at the input 17.0 mV (slow_cold), at least 15 mV |
 | pass | 59.4 by 13.2 | 783 | 390 | signoff/pass.toml | pg at 13 mA 0.365 V (slow_cold, -40 C), at least 0.35 V |
 | divider | 12.9 by 176.8 | 2,258 | 18 | signoff/divider.toml | fb's phase behind vout at 1 MHz 4.60 degrees (slow_cold), at most 10 |
 | bias | 58.1 by 8.4 | 490 | 44 | signoff/bias.toml | ea1's tail current 1.944 uA (slow_cold), 1.8 to 2.2 uA |
 | keeper | 112.6 by 15.0 | 1,686 | 178 | signoff/keeper.toml | sink with no load 27.75 uA (fast_hot), at most 50 uA; sink at 100 uA 1.74 nA (fast_hot), at most 20 nA |
 
-Sizes are from `make layout`; areas (LEAF.area_um2), wiring (LEAF.wiring_fF) and rows are from `signoff run` on each configuration, which also passes KLayout's and Magic's rules and matches each layout to its schematic. Each row's bench feeds the leaf from its neighbours' schematics and reads it only at its ports. The leaves hold 41,186 um2 in all, before they are placed together.
+Sizes are from `make layout`; areas (LEAF.area_um2), wiring (LEAF.wiring_fF) and rows are from `signoff run` on each configuration, which also passes KLayout's and Magic's rules and matches each layout to its schematic. Each row's bench feeds the leaf from its neighbours' schematics and reads it only at its ports. The leaves hold 41,375 um2 in all, before they are placed together.
 
 ### Core
 
@@ -174,21 +174,21 @@ Floorplan, from the bottom:
 
 | band | what sits there |
 |---|---|
-| channel N | 38 metal3 tracks, one a net, for the nmos row and the DAC |
+| channel N | 43 metal3 tracks, one a net, for the nmos row and the DAC |
 | nmos row | ea1's eight load units with ea2's and MF2's replicas and a dummy at each end, then MF2's pull mirror, the cancellation's two nb sinks, the other nb sinks, the tie, and the switches of the input, C1, MF2 and the DAC, in a ptap ring |
-| channel P | 24 tracks for the pmos row |
+| channel P | 29 tracks for the pmos row |
 | pmos row | the input pair with its dummies, then the tail, ea2, MF2 with its four pull and four replica units, the tie devices, the cancellation's eight copies, the DAC's reference mirror and the pmos halves of the switches, in one nwell with an ntap ring |
-| channel C | 7 tracks for the capacitors |
-| capacitors | C1 and C2 as 2 x 2 arrays of MIM units (22 and 18 um), MF2's 10 um coupling capacitor and the cancellation's 10 um capacitor from quiet to vss |
+| channel C | 10 tracks for the capacitors and the resistor |
+| capacitors | C1 and C2 as 2 x 2 arrays of MIM units (22 and 20 um), the two strips of C2's resistor beside C2 in a ptap guard ring tied to vss, MF2's 10 um coupling capacitor, the cancellation's 10 um capacitor from quiet to vss and the supply-rise capacitor |
 
-The DAC stands right of the rows as one row of its 43 devices stacked along y, in a ptap ring of its own, and its metal2 lines drop into channel N. Left of the rows the spine carries on metal2 the 21 nets that more than one channel holds. Each device's drain, source and gate drop a metal2 stub to their net's track in the channel below the row; metal1 stays inside a device, metal3 runs along the channels and metal4 only from a capacitor's top plate to its track. The gate pad of every device is carried on metal1 east of its source, so that the three stubs stand at least 0.44 um apart for any length.
+The DAC stands right of the rows as one row of its 43 devices stacked along y, in a ptap ring of its own, and its metal2 lines drop into channel N. Left of the rows the spine carries on metal2 the 26 nets that more than one channel holds. Each device's drain, source and gate drop a metal2 stub to their net's track in the channel below the row; metal1 stays inside a device, metal3 runs along the channels and metal4 only from a capacitor's top plate to its track. The gate pad of every device is carried on metal1 east of its source, so that the three stubs stand at least 0.44 um apart for any length.
 
 Matching:
 
 - Input pair: A B B A, each a 20 by 1 um lvt pmos, between two dummies with all terminals on vin, so both halves share one centroid along the row. The pmos ring's left side and a tap column right of the right dummy close a ring of ntap around the pair.
 - ea1's load: the eight 1 by 2 um lvt units as A B B A A B B A, with ea2's and MF2's n1-side replicas (the same unit) at the ends of the group and a dummy beyond each, all in one row and one orientation.
 - DAC: bit 0 in the middle, the ninth reference diode just below it and the half unit just above it, then bits 1 to 4 and the other eight diodes in mirrored pairs about the middle (mirrored sequence: diode, 4, 3, 4, 2, 4, diode, 3, 4, 1, 4, diode, 3, 4, 2, 4, diode, 3, 4), so that every bit's centroid and the diodes' centroid lie within one unit of the middle; a dummy with all terminals on vss at each end.
-- C1's top plate is on n1c and C2's on pg, MF2's coupling capacitor's on q: the high-impedance sides get the plate with the smaller parasitic, and the bottom plates sit on vout and cbn.
+- C1's top plate is on n1c and C2's on c2t, the resistor's end, MF2's coupling capacitor's on q: the high-impedance sides get the plate with the smaller parasitic, and the bottom plates sit on vout and cbn.
 
 `signoff run signoff/core.toml` passes KLayout's and Magic's rules, matches the layout to cells/core.spice, extracts 2718 fF of wiring (core.wiring_fF), and gives the DAC's range at the input as 20.8, 17.0 and 23.9 mV either side at typical, slow_cold and fast_hot against the specification's 15 mV. Its fault dac_dummy_drain, which ties the drain of the DAC's top dummy to bit 4's line, fails lvs.
 
