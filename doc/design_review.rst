@@ -293,7 +293,7 @@ now. A row whose cover is not built says so.
        3.26 pF with pg's own capacitance counted; more resistance rings against pg's capacitance
        with 20 pF, and a larger C2 costs the supply rejection (doc/notes/light_load_damping.md).
        The gain margin with no load at fast_hot stays under 6 dB on two seeds (5.63 and 5.94 dB),
-       listed in signoff/pending after three recorded attempts.
+       listed in signoff/pending after three recorded attempts (5.75 and 5.86 dB at 1 and 2 uA on the same seed in `make light-load`).
      - gain_margin, gain_margin_light and gain_margin_keeper at 6 dB wherever a phase-margin row
        stands; ring_decay at 0.25 (10 uA from no load and from 10 uA, 20 and 100 pF, every corner):
        0.20 at worst, fast_hot, no load, 100 pF; the planted fault fault_zero_resistor (the

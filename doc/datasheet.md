@@ -173,7 +173,7 @@ C1 is drawn at twice its placed value at 100 uA, which moved the output pole of 
 
 ![loop gain and phase at slow_cold, 100 pF](loop.png)
 
-The loop gain and phase at slow_cold with 100 pF, with no load, at 100 uA and at 10 mA, the corner of the lowest margin in the phase_margin and phase_margin_light rows, from `make curves`. With no load the gain stays near -5 dB just above 1 MHz, where the phase passes -180 degrees; that is the gain margin of the Light load section.
+The loop gain and phase at slow_cold with 100 pF, with no load, at 100 uA and at 10 mA, the corner of the lowest margin in the phase_margin and phase_margin_light rows, from `make curves`. With no load the phase passes -180 degrees just above 1 MHz, where the gain has fallen to about -9 dB at this corner; the zero in C2's branch keeps the gain falling through the output pair, so no resonance lifts it near unity (the gain margin of the Light load section).
 
 ## Light load
 
@@ -191,13 +191,13 @@ Below 100 uA the output pole gm3/CL falls with the pass current while the crosso
 | ring decay of a 10 uA step from no load and from 10 uA, 100 pF, worst | 0.03 | 0.10 | 0.20 | ring_decay, the same run |
 | settling after a step from 5 mA to no load, 100 pF (us) | 4.18 | 3.84 | 3.82 | step_zero_settle, the same run |
 
-`make light-load` sweeps the loop bench with every analog block extracted at 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and on a 2 uA grid from 0.4 to 1.5 times the nominal threshold of 52 uA, on the nominal devices and on three seeds, and keeps at least 63.2 degrees on the nominal devices and 60.6 degrees on the seeds. Over 16 seeds at each corner (keeper block bench, schematic, design notes, Load range) the threshold spans 28.0 to 79.7 uA at three deviations, above the 20 to 30 uA that the loop needs on the pass device alone and under 100 uA, so the quiescent row and the trim at 1 mA see only the reference. The gain margin with 100 pF is the loop's thinnest figure: 3.1 dB at worst with no load over the seeds, and 2.4 dB at worst over the sweep, on a seed at fast_hot and 48 uA, near that seed's threshold; from 100 uA up it is 8 dB or more.
+`make light-load` sweeps the loop bench with every analog block extracted at 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and on a 2 uA grid from 0.4 to 1.5 times the nominal threshold of 52 uA, on the nominal devices and on three seeds, and keeps at least 61.1 degrees on the nominal devices and 58.7 degrees on the seeds (slow_cold, 100 pF, no load). Over 16 seeds at each corner (keeper block bench, schematic, design notes, Load range) the threshold spans 28.0 to 79.7 uA at three deviations, above the 20 to 30 uA that the loop needs on the pass device alone and under 100 uA, so the quiescent row and the trim at 1 mA see only the reference. With 100 pF it keeps at least 6.48 dB of gain margin on the nominal devices (fast_hot, no load) and at least 6 dB on the seeds except on two at fast_hot with no load and up to 2 uA (5.63 dB at worst, sample 2, no load), which stand in signoff/pending; with 20 pF it keeps 16.85 dB or more.
 
 ## Load step
 
-![load step at fast_hot, 20 and 100 pF](step.png)
+![load step and step to no load at fast_hot, 20 and 100 pF](step.png)
 
-Both edges of the load step at fast_hot, the corner of the largest undershoot and overshoot, with every analog block extracted, from `make curves`. On the heavy edge vout dips by 233 mV with 20 pF and by 255 mV with 100 pF, and is back within 1 % after 1.35 us. On the light edge it rises by 205 mV with 20 pF, the worst of the overshoot row, and by 167 mV with 100 pF, where the loop then rings once, dips 274 mV under the settled value, the worst of the undershoot row, and recovers after 1.75 us. The keeper's sink, which turns on while the pass device is cut off, turns off late on that dip (doc/notes/step_target.md). The step rows keep 26 mV and 95 mV of their 300 mV limits, and miss the project's 200 mV stretch rows.
+Both edges of the load step and a step from 5 mA to no load at fast_hot, the corner of the largest undershoot and overshoot, with every analog block extracted, from `make curves`. On the heavy edge vout dips by 263 mV with 20 pF, the worst of the undershoot row, and by 261 mV with 100 pF, and is back within 1 % after 1.5 us. On the light edge it rises by 208 mV with 20 pF, the worst of the overshoot row, and by 167 mV with 100 pF, where the loop then rings once, dips 198 mV under the settled value (274 mV before the zero in C2's branch) and recovers after 1.9 us. The keeper's sink, which turns on while the pass device is cut off, turns off late on that dip (doc/notes/step_target.md). After the step to no load vout settles within 1 % in 1.7 us with 20 pF and 3.8 us with 100 pF; before the zero it swung about 370 mV peak-to-peak at this corner with 100 pF and did not settle. The step rows keep 37 mV and 92 mV of their 300 mV limits, and miss the project's 200 mV stretch rows.
 
 ## Supply ramps and sags
 

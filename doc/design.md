@@ -39,7 +39,7 @@ Below 100 uA the output pole gm3/CL keeps falling with the pass current while th
 
 T is 40.7, 51.5 and 64.0 uA at slow_cold, typical and fast_hot, and three deviations over 16 seeds span 28.0 to 79.7 uA (the keeper block bench on the schematic over 16 seeds at each corner, from a scratch copy of benches/schematic.toml whose keeper rows carry samples = 16 (`signoff sim COPY keeper --corner typical,slow_cold,fast_hot --samples 16 --schematic`; no make target runs it)). On those 48 seeds the keeper adds up to 0.544 uA at 100 uA and at 10 mA (fast_hot sample 15), over the 0.5 uA aimed at on 13 of them, and the mirror node reaches 0.131 pF (fast_hot sample 6) against about 0.13 pF; both stand in signoff/pending as keeper_seeds. Its window: above the bare loop's minimum load at C1 of 3.93 pF, 20 to 30 uA with 100 pF on the extracted core, and under the 100 uA of the quiescent row. The sign-off rows phase_margin_keeper (no load and 52 uA, three seeds at every corner) and phase_margin_light (0, 10, 30 and 70 uA at every corner) hold 45 degrees with 20 and 100 pF.
 
-`make light-load` sweeps the loop bench at each corner and both load capacitances over 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and a 2 uA grid from 0.4 T to 1.5 T of the nominal 52 uA, and prints the lowest load from which every heavier load of the sweep keeps 45 degrees. With every analog block extracted it gives 0 uA at every corner and load capacitance, with 63.2 degrees at worst on the nominal devices (slow_cold, 100 pF, 40 uA; 63.2 degrees with no load as well) and 60.6 degrees on the three seeds of phase_margin_keeper at each grid point (slow_cold, 100 pF, 38 uA, sample 3). With the core alone drawn it had given 0 uA as well, with 63.6 and 58.9 degrees. The regulator has no minimum load.
+`make light-load` sweeps the loop bench at each corner and both load capacitances over 0, 1, 2, 5, 10, 15, 20, 25, 30, 40, 50, 70 and 100 uA and a 2 uA grid from 0.4 T to 1.5 T of the nominal 52 uA, and prints the lowest load from which every heavier load of the sweep keeps 45 degrees. It also lists the phase and gain margin at every point on the nominal devices and on the three seeds of the keeper rows. With every analog block extracted and the zero in C2's branch it gives 0 uA at every corner and load capacitance, with 61.1 degrees at worst on the nominal devices and 58.7 degrees on the seeds (both slow_cold, 100 pF, no load), and a gain margin of at least 6.48 dB on the nominal devices (fast_hot, 100 pF, no load). On the seeds the gain margin stays under 6 dB only at fast_hot with 100 pF, on sample 2 from no load to 2 uA (5.63 dB at no load) and on sample 3 with no load (5.94 dB), listed in signoff/pending. Before the zero the sweep gave 63.2 and 60.6 degrees and 2.4 dB at worst (fast_hot, 48 uA, on a seed). The regulator has no minimum load.
 
 | corner | lowest load keeping 45 degrees, 20 pF | 100 pF | supply current with no load |
 |---|---|---|---|

@@ -73,7 +73,7 @@ C1 stays at 3.93 pF, C2 is four units of 20 um (3.26 pF), and the resistor is tw
 
 With 20 pF no 10 uA step shows a second extremum of either sign. The supply current with no load is unchanged (39.9 uA at fast_hot).
 
-The gain margin misses 6 dB on two of the three seeds at fast_hot, 100 pF and no load (5.63 and 5.94 dB); the row stands in signoff/pending with its attempts. The next lever is the pass current that the keeper holds with no load, which sets gm3 there; it costs supply current with no load and moves the keeper's threshold, so it was not tried here.
+The gain margin misses 6 dB on two of the three seeds at fast_hot, 100 pF and no load (5.63 and 5.94 dB); the row stands in signoff/pending with its attempts. `make light-load` on the same tree, with the 2 uA grid around the keeper's threshold, found no other point under 6 dB except sample 2 at 1 and 2 uA (5.75 and 5.86 dB), and kept 6.48 dB on the nominal devices. The next lever is the pass current that the keeper holds with no load, which sets gm3 there; it costs supply current with no load and moves the keeper's threshold, so it was not tried here.
 
 ## Placement with pg's capacitance
 
