@@ -24,11 +24,11 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 
 | figure | limit | worst | where | netlist |
 |---|---|---|---|---|
-| error after trim, nominal devices | 10 mV | 2.27 mV | fast_hot | extracted leaves |
-| error after trim, ten seeds at typical | 10 mV | 2.32 mV | typical sample 7 | extracted leaves |
-| error after trim, three seeds at each other corner | 10 mV | 3.14 mV | fast_hot sample 3 | extracted leaves |
-| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.02 mV | typical sample 8 | extracted leaves |
-| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 3.12 mV | fast_hot sample 3 | extracted leaves |
+| error after trim, nominal devices | 10 mV | 2.40 mV | fast_hot | extracted leaves |
+| error after trim, ten seeds at typical | 10 mV | 2.59 mV | typical sample 2 | extracted leaves |
+| error after trim, three seeds at each other corner | 10 mV | 3.25 mV | fast_hot sample 3 | extracted leaves |
+| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.27 mV | typical sample 1 | extracted leaves |
+| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 6.49 mV | fast_hot sample 1 | extracted leaves |
 | enable to trimmed output within 1 % | 100 us | 46.4 us | slow_cold | extracted leaves |
 | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 64.2 deg | slow_cold, 10 mA, 100 pF | extracted leaves |
 | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 61.1 deg | slow_cold, no load, 100 pF | extracted leaves |
@@ -40,9 +40,9 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | settling within 1 % after a 500 ns step to no load from 5 mA and from 300 uA, 20 and 100 pF | 5 us | 4.18 us | slow_cold, 5 mA, 100 pF | extracted leaves |
 | peak-to-peak of vout over the last 20 us of 40 after that step | 2.4 mV | 0.078 mV | slow_cold, 5 mA, 20 pF | extracted leaves |
 | supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves |
-| error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 1.71 mV | slow_cold | extracted leaves |
-| error from 10 us after vin returns from 20 us at 1.30 V, code held, 1 and 10 mA, 100 pF | 1 % | 0.32 % | slow_cold, 10 mA | extracted leaves |
-| rise of vout above its level before that sag | 300 mV | 213 mV | slow_cold, 10 mA | extracted leaves |
+| error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 1.45 mV | slow_cold | extracted leaves |
+| error from 10 us after vin returns from 20 us at 1.30 V, code held, 1 and 10 mA, 100 pF | 1 % | 0.37 % | slow_cold, 10 mA | extracted leaves |
+| rise of vout above its level before that sag | 300 mV | 202 mV | slow_cold, 10 mA | extracted leaves |
 | undershoot, both edges | 300 mV | 263 mV | fast_hot, 20 pF | extracted leaves |
 | overshoot, both edges | 300 mV | 208 mV | fast_hot, 20 pF | extracted leaves |
 | undershoot, three seeds at slow_cold and fast_hot | 300 mV | 265 mV | fast_hot, 20 pF, sample 3 | extracted leaves |
@@ -50,9 +50,9 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | recovery after the heavy edge | 5 us | 1.72 us | slow_cold, 20 pF | extracted leaves |
 | recovery after the light edge | 5 us | 1.92 us | fast_hot, 100 pF | extracted leaves |
 | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves |
-| quiescent current at 100 uA, clock stopped | 30 uA | 10.06 uA | typical | extracted leaves |
+| quiescent current at 100 uA, clock stopped | 30 uA | 10.16 uA | typical | extracted leaves |
 | model against transistors, trim code, 16 seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves |
-| model against transistors, error after trim, 16 seeds | 1.5 mV | 0.89 mV | fast_hot sample 1 | model, extracted leaves |
+| model against transistors, error after trim, 16 seeds | 1.5 mV | 0.50 mV | typical sample 8 | model, extracted leaves |
 | logic bench failures, Verilator and Icarus | 0 | 0 |  | RTL |
 | outputs unknown after reset, Icarus | 0 | 0 |  | RTL |
 | worst setup slack, slow and fast Liberty, 5 % derate | 0 ns | 996.134 ns | slow | routed trim_sar |
@@ -107,7 +107,7 @@ The start-up plot is made by `make startup` (peakstep/plot.py, from the typical 
 
 | pin | function | wiring limit |
 |---|---|---|
-| vin | supply, 1.65 to 1.95 V, shared with the pixel array; 10.06 uA less load at 100 uA and typical, and at most 39.9 uA in all with no load (fast_hot; 28.9 uA at slow_cold, 34.4 uA at typical) | under 0.3 ohm from the supply to the pass array's vin plate |
+| vin | supply, 1.65 to 1.95 V, shared with the pixel array; 10.16 uA less load at 100 uA and typical, and at most 39.9 uA in all with no load (fast_hot; 28.9 uA at slow_cold, 34.4 uA at typical) | under 0.3 ohm from the supply to the pass array's vin plate |
 | vss | ground | carries only the idle current |
 | vout | 1.2 V to the readout logic, 20 to 100 pF of its own, from no load to 10 mA; the lowest load that keeps 45 degrees is 0 uA at every corner | under 0.5 ohm from the pin to the load |
 | vref | 0.6 V reference | the benches drive it through 10 kohm |

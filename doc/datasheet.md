@@ -22,7 +22,7 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 
 | pin | direction | function | wiring limit |
 |---|---|---|---|
-| vin | supply | 1.65 to 1.95 V, shared with the pixel array; at most 39.9 uA with no load (fast_hot), 10.06 uA less load at 100 uA (typical) | under 0.3 ohm from the supply to the pass array's vin plate |
+| vin | supply | 1.65 to 1.95 V, shared with the pixel array; at most 39.9 uA with no load (fast_hot), 10.16 uA less load at 100 uA (typical) | under 0.3 ohm from the supply to the pass array's vin plate |
 | vss | ground | carries only the idle current | |
 | vout | output | 1.2 V, from no load to 10 mA, into 20 to 100 pF; the lowest load that keeps 45 degrees is 0 uA | under 0.5 ohm from the pin to the load |
 | vref | input | 0.6 V reference, driven through 10 kohm in every bench | |
@@ -76,10 +76,10 @@ Every figure in this table is the worst over the corners, load points and mismat
 
 | row | figure | limit | worst | where | netlist | run |
 |---|---|---|---|---|---|---|
-| function_typical | error after trim, nominal devices, 1 mA | 10 mV | 1.60 mV | typical | extracted leaves | signoff run |
-| function | error after trim, nominal devices, 1 mA | 10 mV | 2.27 mV | fast_hot | extracted leaves | signoff run |
-| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 2.32 mV | typical sample 7 | extracted leaves | signoff run |
-| trim_error | error after trim, three seeds, 1 mA | 10 mV | 3.14 mV | fast_hot sample 3 | extracted leaves | signoff run |
+| function_typical | error after trim, nominal devices, 1 mA | 10 mV | 1.81 mV | typical | extracted leaves | signoff run |
+| function | error after trim, nominal devices, 1 mA | 10 mV | 2.40 mV | fast_hot | extracted leaves | signoff run |
+| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 2.59 mV | typical sample 2 | extracted leaves | signoff run |
+| trim_error | error after trim, three seeds, 1 mA | 10 mV | 3.25 mV | fast_hot sample 3 | extracted leaves | signoff run |
 | startup | enable to vout within 1 % | 100 us | 46.4 us | slow_cold | extracted leaves | signoff run |
 | phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 64.2 deg | slow_cold, 10 mA, 100 pF | extracted leaves | signoff run |
 | undershoot | undershoot over both edges | 300 mV | 263 mV | fast_hot, 20 pF | extracted leaves | signoff run |
@@ -87,11 +87,11 @@ Every figure in this table is the worst over the corners, load points and mismat
 | recovery_heavy | recovery to 1 % after the heavy edge | 5 us | 1.72 us | slow_cold, 20 pF | extracted leaves | signoff run |
 | recovery_light | recovery to 1 % after the light edge | 5 us | 1.92 us | fast_hot, 100 pF | extracted leaves | signoff run |
 | dropout | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves | signoff run |
-| quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 10.06 uA | typical | extracted leaves | signoff run |
+| quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 10.16 uA | typical | extracted leaves | signoff run |
 | model_code_typical | model against transistors, trim code, ten seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves | signoff run |
 | model_code | model against transistors, trim code, three seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves | signoff run |
-| model_error_typical | model against transistors, error after trim, ten seeds | 1.5 mV | 0.89 mV | typical sample 7 | model, extracted leaves | signoff run |
-| model_error | model against transistors, error after trim, three seeds | 1.5 mV | 0.89 mV | fast_hot sample 1 | model, extracted leaves | signoff run |
+| model_error_typical | model against transistors, error after trim, ten seeds | 1.5 mV | 0.50 mV | typical sample 8 | model, extracted leaves | signoff run |
+| model_error | model against transistors, error after trim, three seeds | 1.5 mV | 0.45 mV | fast_hot sample 2 | model, extracted leaves | signoff run |
 | logic_bench | failures of the logic bench, Verilator and Icarus | 0 | 0 |  | RTL | signoff run |
 | logic_reset | outputs unknown after reset, Icarus | 0 | 0 |  | RTL | signoff run |
 | flow_setup_slow | worst setup slack, slow Liberty, 5 % derate | 0 ns | 996.134 ns | ss, -40 C, 1.60 V | routed trim_sar | signoff run |
@@ -115,14 +115,14 @@ Every figure in this table is the worst over the corners, load points and mismat
 | step_zero_settle | settling within 1 % after a 500 ns step to no load from 5 mA and from 300 uA, 20 and 100 pF | 5 us | 4.18 us | slow_cold, 5 mA, 100 pF | extracted leaves | signoff run |
 | step_zero_ripple | peak-to-peak of vout over the last 20 us of 40 after that step | 2.4 mV | 0.078 mV | slow_cold, 5 mA, 20 pF | extracted leaves | signoff run |
 | supply_no_load | supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves | signoff run |
-| power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 1.71 mV | slow_cold | extracted leaves | signoff run |
+| power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 1.45 mV | slow_cold | extracted leaves | signoff run |
 | power_on_ready | ready high 100 us after that ramp | high | high | every corner | extracted leaves | signoff run |
-| supply_sag | error against vout before the sag, from 10 us after vin returns from 20 us at 1.30 V, code held, 100 pF | 1 % | 0.32 % | slow_cold, 10 mA | extracted leaves | signoff run |
-| supply_sag_overshoot | rise of vout above its level before that sag | 300 mV | 213 mV | slow_cold, 10 mA | extracted leaves | signoff run |
+| supply_sag | error against vout before the sag, from 10 us after vin returns from 20 us at 1.30 V, code held, 100 pF | 1 % | 0.37 % | slow_cold, 10 mA | extracted leaves | signoff run |
+| supply_sag_overshoot | rise of vout above its level before that sag | 300 mV | 202 mV | slow_cold, 10 mA | extracted leaves | signoff run |
 | undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 265 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
 | overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 210 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
-| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 5.02 mV | typical sample 8 | extracted leaves | signoff run |
-| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 3.12 mV | fast_hot sample 3 | extracted leaves | signoff run |
+| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 5.27 mV | typical sample 1 | extracted leaves | signoff run |
+| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 6.49 mV | fast_hot sample 1 | extracted leaves | signoff run |
 | psrr (stretch) | supply rejection at 100 kHz, 10 mA | 26 dB | 26.1 dB | slow_cold, 100 pF | extracted leaves | signoff run |
 | noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 166 uVrms | fast_hot, 100 pF | extracted leaves | signoff run |
 | undershoot_target (stretch, missed) | undershoot over both edges | 200 mV | 263 mV | fast_hot, 20 pF | extracted leaves | signoff run |
@@ -201,15 +201,15 @@ Both edges of the load step and a step from 5 mA to no load at fast_hot, the cor
 
 ## Supply ramps and sags
 
-en may be tied to vin. trim_sar then leaves reset when vin passes the logic's input threshold, near 0.9 V, and searches while the supply is still rising. On a ramp from 0 V to the corner's supply in 20 us with 1 mA and 100 pF, ready rises 40.5 us after the ramp ends and vout is within 1.71 mV of 1.200 V 100 us after it at every corner (power_on). The code found is 15 at every corner, one LSB below the 16 of a start from a steady supply, since the first decisions are taken on a supply of about 1 V.
+en may be tied to vin. trim_sar then leaves reset when vin passes the logic's input threshold, near 0.9 V, and searches while the supply is still rising. On a ramp from 0 V to the corner's supply in 20 us with 1 mA and 100 pF, ready rises 40.5 us after the ramp ends and vout is within 1.45 mV of 1.200 V 100 us after it at every corner (power_on). The code found is 15 at every corner, one LSB below the 16 of a start from a steady supply, since the first decisions are taken on a supply of about 1 V.
 
 MF2's pull gate q and the cancellation gate quiet are held by capacitors and weak ties to a replica level. Both are reset to it in calibration, and both are lifted back to it within about 1 us after a rise of the supply, while the cancellation unit's current exceeds four units (doc/notes/held_nodes.md). A rise of vin also drives MF2's push pair through a capacitor, so pg follows vin out of dropout (doc/notes/dropout_return.md).
 
 | figure, sag to 1.30 V for 20 us with 1 us edges, code held, 100 pF | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| error from 10 us after the return, 1 mA / 10 mA (%) | 0.016 / 0.087 | 0.055 / 0.324 | 0.008 / 0.003 |
-| largest rise above the level before the sag, 1 mA / 10 mA (mV) | 83.1 / 147.4 | 85.4 / 213.2 | 78.7 / 134.8 |
-| largest dip below it, 1 mA / 10 mA (mV) | 251 / 246 | 165 / 168 | 338 / 327 |
+| error from 10 us after the return, 1 mA / 10 mA (%) | 0.019 / 0.085 | 0.063 / 0.367 | 0.012 / 0.009 |
+| largest rise above the level before the sag, 1 mA / 10 mA (mV) | 81.8 / 143.1 | 85.3 / 202.3 | 77.0 / 131.6 |
+| largest dip below it, 1 mA / 10 mA (mV) | 280 / 271 | 186 / 186 | 376 / 361 |
 
 The figures are the supply_sag rows of `signoff run signoff/ldo.toml` with every analog block extracted. At 10 mA and slow_cold the pass device is in dropout during the sag and vout rests 47 mV low. After the return q follows n1 through its coupling capacitor and can rest up to 0.14 V above its level for tens of microseconds, which weakens MF2's pull until its tie brings it back (signoff/pending, held_q_above). A sag deeper than 1.30 V with the code held has no row.
 

@@ -75,7 +75,7 @@ The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n
 
 MF2's pull gate q and its cancellation gate quiet are held by 200 fF and ties of about 210 MOhm to the replica level qr, which conduct exponentially from above and give at most about 0.15 nA from below. quiet is reset to qr in calibration, as q is, so a power-on from a supply ramp with en tied to vin no longer leaves pg at vin. After a rise of the supply both are lifted from below by a shared 0.125 uA while the current of a copy of one cancellation unit exceeds four units of 62 nA; quiet follows the supply and not the loop, so a load step does not start the lift. On a rise of vin, a capacitor into a rectified mirror also drives MF2's push pair, so that pg follows vin out of dropout. The nodes checked, how each returns to its level and the attempts are in doc/notes/held_nodes.md and doc/notes/dropout_return.md.
 
-The rows power_on (vin from 0 V in 20 us, en tied to vin, the whole circuit with its logic) and supply_sag with supply_sag_overshoot (vin to 1.30 V for 20 us with 1 us edges, code forced, 1 and 10 mA) run at every corner with every leaf extracted. `signoff run signoff/ldo.toml` gives 1.71 mV at worst 100 us after the ramp, and after the sag 0.32 % at worst from 10 us after the return and 213 mV of overshoot, both at slow_cold and 10 mA. Before the change vout stayed at 0 V after the ramp, the sag left vout 1.18 % low at slow_cold and 10 mA, and the return overshot by 251 mV there.
+The rows power_on (vin from 0 V in 20 us, en tied to vin, the whole circuit with its logic) and supply_sag with supply_sag_overshoot (vin to 1.30 V for 20 us with 1 us edges, code forced, 1 and 10 mA) run at every corner with every leaf extracted. `signoff run signoff/ldo.toml` gives 1.45 mV at worst 100 us after the ramp, and after the sag 0.37 % at worst from 10 us after the return and 202 mV of overshoot, both at slow_cold and 10 mA (1.71 mV, 0.32 % and 213 mV before the zero in C2's branch). Before the change vout stayed at 0 V after the ramp, the sag left vout 1.18 % low at slow_cold and 10 mA, and the return overshot by 251 mV there.
 
 ## Calibration
 

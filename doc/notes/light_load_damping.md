@@ -1,6 +1,6 @@
 # Damping at light load: the zero in C2's branch
 
-With no load and 100 pF the loop kept 61 degrees or more of phase margin, but its non-dominant pair sat just under unity gain with a Q near 5. Every figure in this note is on the regulator with every analog leaf extracted, code forced, nominal devices unless a seed is named. Before the change (C1 3.93 pF, C2 2.64 pF, no resistor), `signoff sim signoff/ldo.toml loop step ring step_zero psrr noise --samples 0` at the three corners gave:
+With no load and 100 pF the loop kept 61 degrees or more of phase margin, but its non-dominant pair sat just under unity gain, so the gain margin was thin and a small step rang. Every figure in this note is on the regulator with every analog leaf extracted, code forced, nominal devices unless a seed is named. Before the change (C1 3.93 pF, C2 2.64 pF, no resistor), `signoff sim signoff/ldo.toml loop step ring step_zero psrr noise --samples 0` at the three corners gave:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -46,7 +46,7 @@ A larger C2 raises the gain margin with the resistor as without it and lets the 
 | 22 | 3.93 | 7.37 / 8.49 / 9.99 | 58.4 | 0.13 | 25.05 |
 | 24 | 4.67 | 8.27 / 9.45 / 11.11 | 56.0 | 0.09 | not run |
 
-The supply rejection falls about 1.2 dB for every 0.33 pF of C2, with or without the resistor (27.33, 26.11 and 24.85 dB with 18, 20 and 22 um units and no resistor), because pg follows vin at 100 kHz and C2 carries that motion into vout. At 3.93 pF the loads step to no load settled within 3.9 us and the undershoot fell to 255.8 mV, but the rejection stood under its 26 dB.
+The supply rejection falls about 1.2 dB for every 0.33 pF of C2, with or without the resistor (27.33, 26.11 and 24.85 dB with 18, 20 and 22 um units and no resistor), because pg follows vin at 100 kHz and C2 carries that motion into vout. At 3.93 pF the steps to no load settled within 3.9 us and the undershoot fell to 255.8 mV, but the rejection stood under its 26 dB.
 
 ## Attempt 4, C1 down with C2 up, not kept
 
@@ -72,6 +72,8 @@ C1 stays at 3.93 pF, C2 is four units of 20 um (3.26 pF), and the resistor is tw
 | output noise, 100 pF (uVrms) | 146.8 | 124.3 | 165.6 |
 
 With 20 pF no 10 uA step shows a second extremum of either sign. The supply current with no load is unchanged (39.9 uA at fast_hot).
+
+The clean clone's `signoff run signoff/ldo.toml` on the same tree gave these figures again, and moved the rows that the zero was not aimed at as follows (before, after): error after trim 3.14 and 3.25 mV (fast_hot sample 3), start-up 46.4 and 46.4 us, quiescent current 10.06 and 10.16 uA, model error 0.89 and 0.50 mV with 0 LSB on every seed, power-on 1.71 and 1.45 mV, supply sag 0.32 and 0.37 %. The error with the code held across temperature rose from 3.12 to 6.49 mV at worst on the corners' seeds (fast_hot sample 1, codes 7 found at -40 C and 9 at 85 C, under its 10 mV); the cause was not analysed.
 
 The gain margin misses 6 dB on two of the three seeds at fast_hot, 100 pF and no load (5.63 and 5.94 dB); the row stands in signoff/pending with its attempts. `make light-load` on the same tree, with the 2 uA grid around the keeper's threshold, found no other point under 6 dB except sample 2 at 1 and 2 uA (5.75 and 5.86 dB), and kept 6.48 dB on the nominal devices. The next lever is the pass current that the keeper holds with no load, which sets gm3 there; it costs supply current with no load and moves the keeper's threshold, so it was not tried here.
 
