@@ -28,3 +28,5 @@
 | signoff sim | `--at` replaces the loads of every row that the bench serves, so a row written for no load (supply_no_load) is judged at every load of a sweep and reads as missed in its log | `make light-load` ignores signoff's status, and its script reads the phase margins alone |
 | ngspice | a .param named floor, one of its functions, stops the run with "Cannot compute substitute" | the sag deck names its level sag_to |
 | sky130 models | pfet_01v8 at w 0.42 um and l 20 um fails BSIM4's parameter check at ss (Pclm negative) and the run aborts; pfet_01v8_lvt of that size and pfet_01v8 at w 0.5 um run | long pfet_01v8 devices are drawn 0.5 um wide or wider |
+| signoff | a row's out_of_reach is read as a list of files, the records of its attempts; a list of sentences makes the row an error ("there is no file ...") | the gain-margin row that is missed carries no out_of_reach; its attempts stand in doc/notes/light_load_damping.md and its pending row |
+| signoff | a figure far under its limit is taken for one printed without its unit's prefix and left unmeasured (ripple_mv of 0.073 against 2.4 mV in a run of two points) | the step_zero bench lists ripple_mv in as_printed |
