@@ -27,7 +27,7 @@ A kit poly resistor in series with C2 on its pg side puts a left-half-plane zero
 | 66 (30 kohm) | 7.06 | 0.17 | 0.80 | not run |
 | 88 (40 kohm) | 7.95 | 0.10 | 0.83 | 312.5 / 342.1 |
 
-With 40 kohm every step to no load settled within 3.4 us. Two things stopped it. The undershoot rose over the 300 mV of the locked row, and with 20 pF a new ring appeared near 4 MHz. That ring is the pass device's own loop through C2: above the zero, pg follows vout through the resistor into pg's own capacitance (about 1 pF), a pole at 1 / (2 pi Rz Cpg C2 / (Cpg + C2)), 4 MHz with 40 kohm, while that loop crosses over near gm3 C2 / ((C2 + Cpg) CL), 5 to 8 MHz with 20 pF at light load. The loop bench, which breaks only the outer loop at fb, does not see it; the ring row does. Even a ring lobe of 0.4 mV on a 16 mV step counts, since the slow recovery's overshoot of about 2.5 mV then follows a smaller extremum of its sign.
+With 40 kohm every step to no load settled within 3.4 us. Two things stopped it. The undershoot rose over the 300 mV of the locked row, and with 20 pF a new ring appeared near 4 MHz. That ring is the pass device's own loop through C2: above the zero, pg follows vout through the resistor into pg's own capacitance (about 1 pF), a pole at 1 / (2 pi Rz Cpg C2 / (Cpg + C2)), 4 MHz with 40 kohm, while that loop crosses over near gm3 C2 / (2 pi (C2 + Cpg) CL), about 4 MHz with 20 pF and no load (gm3 of 0.78 mS with the keeper, from the operating bench below). The loop bench, which breaks only the outer loop at fb, does not see it; the ring row does. Even a ring lobe of 0.4 mV on a 16 mV step counts, since the slow recovery's overshoot of about 2.5 mV then follows a smaller extremum of its sign.
 
 A capacitor of 0.23, 0.5 or 1 pF across a resistor of 30 or 40 kohm left that ring at 0.52 to 0.76 and took up to 1.2 dB of the gain margin, so it was dropped.
 
@@ -50,7 +50,7 @@ The supply rejection falls about 1.2 dB for every 0.33 pF of C2, with or without
 
 ## Attempt 4, C1 down with C2 up, not kept
 
-A smaller C1 recovers rejection, about 0.6 dB for each 0.5 um of C1's unit, and costs about as much gain margin as C2 buys. C1 units of 20, 20.5 and 21 um with C2 units of 21 to 22 um and 20 to 23 kohm gave 26.0 to 27.5 dB, a worst gain margin of 5.4 to 6.1 dB on the three seeds of phase_margin_keeper, phase margins down to 47 degrees, and ring lobes with 20 pF above 20 kohm. A capacitor of 0.23 to 1 pF from vin to pg left the rejection where it was (25.0 dB), since pg already follows vin, and took gain margin.
+A smaller C1 recovers rejection, about 0.6 dB for each 0.5 um of C1's unit, and costs about as much gain margin as C2 buys. With C1 units of 20, 20.5 and 21 um, C2 units of 21 to 22 um and 20 to 23 kohm, the rejection was 26.0 to 27.0 dB, the worst gain margin on the three seeds of phase_margin_keeper 5.4 to 6.1 dB, the phase margin down to 47 degrees, and every combination showed a ring lobe with 20 pF. A capacitor of 0.23 to 1 pF from vin to pg left the rejection where it was (25.0 dB), since pg already follows vin, and took gain margin.
 
 ## Kept
 
