@@ -11,7 +11,7 @@ BLOCK_BENCHES := bias comparator mf2 trimdac pass keeper divider tgate ctrl
 LIGHT_LOADS := 0,1u,2u,5u,10u,15u,20u,25u,30u,40u,50u,70u,100u
 SPREAD_SEEDS := 200
 
-.PHONY: all logic flow layout layout-png shift startup curves test signoff branches operating light-load crossings loop-mc spread clean
+.PHONY: all logic flow layout layout-png shift startup curves test signoff branches operating light-load crossings loop-mc spread supply-floor clean
 
 all: logic
 
@@ -37,7 +37,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 LAYOUT := $(ROOT)/build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := core pass divider bias keeper
+LEAVES := core pass divider bias keeper monitor
 
 layout: $(foreach leaf,$(LEAVES),$(LAYOUT)/$(leaf).gds)
 
@@ -105,6 +105,20 @@ light-load:
 		--at cload=20p,100p --out build/light_load > build/light_load.log 2>&1
 	cd $(ROOT) && python3 -m peakstep.lightload build/light_load/spec/values.csv --run build/light_load \
 		--corners $(CORNERS) --cloads 20p,100p --loads $$(cat build/light_load_grid.txt)
+
+# trim code on a steady supply below the range with the monitor bypassed, for the monitor's rising threshold:
+# nominal devices at every corner, and seeds 1 to 7 (which hold the largest offsets) at typical and slow_cold
+FLOOR := signoff sim signoff/ldo.toml supply_floor
+supply-floor: logic layout
+	mkdir -p $(ROOT)/build
+	rm -rf $(ROOT)/build/supply_floor
+	cd $(ROOT) && $(FLOOR) --corner typical,slow_cold --samples 7 --out build/supply_floor/seeds > build/supply_floor_seeds.log 2>&1
+	cd $(ROOT) && $(FLOOR) --corner typical,slow_cold,fast_hot --samples 0 --out build/supply_floor/nominal > build/supply_floor_nominal.log 2>&1
+	mkdir -p $(ROOT)/build/supply_floor/runs
+	cp -r $(ROOT)/build/supply_floor/seeds/spec/supply_floor/* $(ROOT)/build/supply_floor/nominal/spec/supply_floor/* \
+		$(ROOT)/build/supply_floor/runs/
+	cd $(ROOT) && python3 -m peakstep.floor report build/supply_floor/runs doc/supply_floor.md \
+		"$(FLOOR) --corner typical,slow_cold --samples 7; $(FLOOR) --corner typical,slow_cold,fast_hot --samples 0"
 
 # each block's shortest bench at the crossings of the ranges, outside sign-off
 # A block that misses a bound makes signoff sim exit 1, and the script then lists it.

@@ -6,6 +6,7 @@
 .include ../cells/keeper.spice
 .include ../cells/divider.spice
 .include ../cells/ctrl.spice
+.include ../cells/monitor.spice
 
 .subckt forced_ldo vin vss vout vref ibias fbdiv fbamp
 
@@ -22,11 +23,12 @@ Rt4 high t4_in 1k
 
 Xbias vin vss ibias pb nb bias
 Xctrl vin vss cal_in eq_in t0_in t1_in t2_in t3_in t4_in g2 cmp cal cal_b eq eq_b
-+ tr0 tr1 tr2 tr3 tr4 trb0 trb1 trb2 trb3 trb4 ctrl
++ tr0 tr1 tr2 tr3 tr4 trb0 trb1 trb2 trb3 trb4 high good sar_en ctrl
 Xcore vin vss vref fbamp vout pg g2 pb nb cal cal_b eq eq_b tr0 tr1 tr2 tr3 tr4 trb0 trb1 trb2 trb3 trb4 core
 Xpass vin_array pg vout_array cal_b sense pass
 Xkeeper vin vss sense vout nb keeper
 Xdiv vout fbdiv vss divider
+Xmon vin vss vref nb cal_b good monitor
 
 * pass array's straps and diffusion contacts, by hand at the kit's high resistance corner,
 * since the leaf's extraction holds capacitance only

@@ -16,8 +16,8 @@ Rclock clock_source clk 1k
 Cclock clk 0 5f
 Cenable en 0 5f
 
-Xldo vin 0 vout vref ibias cal eq trim0 trim1 trim2 trim3 trim4 cmp ldo
-Xlogic vin 0 clk en cmp cal eq trim0 trim1 trim2 trim3 trim4 ready trim_logic
+Xldo vin 0 vout vref ibias cal eq trim0 trim1 trim2 trim3 trim4 cmp en sar_en ldo
+Xlogic vin 0 clk sar_en cmp cal eq trim0 trim1 trim2 trim3 trim4 ready trim_logic
 
 * resistive load, so vout starts at 0 V with the pass device off
 Rload vout 0 {1.2/iload}

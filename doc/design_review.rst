@@ -5,9 +5,10 @@ The plan was reviewed once before design work, and a second set of cases was rea
 The first landing was then reviewed on its netlists and waveforms (rows L1 to L4 and P1 to P5).
 Rows M1 and M2 are cases in trim_sar that no RTL simulation shows, met while its bench was built.
 Rows G1 and K1 to K5 are the findings of the design review on the landed regulator and on the
-plan's sections for the work beyond the specification. Rows N1, N4, N6, N7, N9 and NS1 come from the
+plan's sections for the work beyond the specification. Rows N1, N4, N6 to N9 and NS1 come from the
 review of the regulator with every block drawn, on its damping at light load, a power-on from a supply
-ramp and a sag of the supply (NS1 is that review's S1, renamed here beside the earlier S1).
+ramp, a sag of the supply and a slow power-on (NS1 is that review's S1, renamed here beside the earlier
+S1), and rows U1 to U5 from its reading of the plan for the supply monitor.
 Each row gives the failing case, its severity, the fix or the reason for none, and what covers it
 now. A row whose cover is not built says so.
 
@@ -325,3 +326,64 @@ now. A row whose cover is not built says so.
        the keeper rows at no load and at the nominal threshold, and on the 2 uA grid of
        `make light-load`.
      - gain_margin_keeper (three seeds at every corner); `make light-load`.
+   * - N8
+     - On a slow power-on with en tied to vin the search ran on a supply that could not serve it:
+       the logic left reset as en passed about 0.9 V, and the code held was 31 at typical and
+       slow_cold.
+     - serious
+     - A supply monitor (cells/monitor.spice, a drawn leaf) holds trim_sar in reset through ctrl's
+       and2 until vin passes 1.500 V, 76 mV above the highest supply floor found (1.40 V, slow_cold
+       seed 5, doc/supply_floor.md) and under the 1.60 V cap (doc/notes/power_on_reset.md).
+     - monitor_rise (1.46 to 1.54 V, 16 seeds, every corner): 1.476 to 1.513 V; power_on_slow,
+       power_on_slow_code and their rows on seeds 1 to 7 at typical and slow_cold (0 to 1.45 V
+       in 20 us, then 1 mV/us, en tied to vin): code 16 at every corner on nominal devices, the
+       same code as from a steady supply.
+   * - U1
+     - With en tied to vin trim_sar's reset never acts in silicon, so its flops power up closed
+       with any code and ready high, or in the middle of a search.
+     - serious
+     - good is low from vin = 0 V, also while the monitor is unpowered, and its AND with en is
+       trim_sar's en; the benches read the logic's inputs against half of vin, so en tied to vin
+       is high from the first instant and only the monitor resets the logic.
+     - the reset test (Icarus and Verilator): en high and good low from unknown states, from a held
+       code with ready high and from the middle of a search, all to the off state;
+       monitor_low_below (good at most 0.1 V under the rising threshold from 0 V): 0.063 V at
+       worst, slow_cold.
+   * - U2
+     - After ready the clock may stop, so a reset by a sag below the falling threshold would leave
+       vout at 0 V until the clock returned, and supply_sag stopped about 170 mV above that
+       threshold at one load.
+     - serious
+     - A sag above the falling threshold keeps the code with no clock; below it ready falls and
+       the search reruns, and the datasheet's pin table says that the clock must run while ready
+       is low.
+     - supply_sag_held with its ready and code rows (vin to 1.25 V, 30 mV above the falling
+       threshold's upper limit, clock stopped, 1 and 10 mA): code kept and ready high at every
+       corner, 0.33 % at worst; supply_sag_deep with its reset and ready rows (0.8 V for 20 us,
+       clock running): ready falls, and 100 us after the return the error is 1.99 mV at worst.
+   * - U3
+     - The rising threshold's floor was set on nominal devices, where the offset is zero, so a seed
+       whose code drifts with the supply would not be seen.
+     - serious
+     - The floor is the lowest supply at which the code equals the one found at the corner's
+       supply, on nominal devices and on seeds 1 to 7, which hold the largest offsets at typical
+       and slow_cold, plus the monitor's spread.
+     - `make supply-floor` (doc/supply_floor.md); power_on_slow_seeds, power_on_slow_seeds_ready
+       and power_on_slow_seeds_code at typical and slow_cold.
+   * - U4
+     - A sag during the search that stays above the falling threshold let the search go on while
+       n1 was thrown to a rail, and the wrong code was then held with ready high.
+     - serious
+     - While cal is high the monitor falls 35 mV under its rising threshold, and the low falling
+       threshold applies only once the code is held.
+     - monitor_hysteresis (28 to 42 mV): 33.3 to 37.9 mV; supply_sag_search with its reset and
+       ready rows (1.40 V for 5 us in the second bit, every corner): the logic is reset, and
+       100 us after the return the error is 2.38 mV at worst, fast_hot.
+   * - U5
+     - A monitor on 0.5 uA has a large offset, and limits chosen from a sweep at the corners alone
+       could span a window wide enough that a divider slip stays inside.
+     - serious
+     - The monitor's rows run 16 fixed seeds at every corner with numeric limits, and one strip of
+       the divider moves the rising threshold by about 5 %.
+     - the monitor's rows; the planted fault monitor_tap_shift (the tap one strip up, in the
+       schematic and the layout script) gives 1.410 to 1.455 V and fails monitor_rise.

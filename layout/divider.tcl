@@ -1,90 +1,5 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# strips from the kit's generator, probed in um
-proc rescell {w l n} {
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w $w l $l nx $n m 1 guard 1]
-    load $name
-    set u [units]
-    units microns
-    select top cell
-    select area ppolyres
-    lassign [select bbox] rx1 ry1 rx2 ry2
-    select top cell
-    select area metal1
-    lassign [select bbox] mx1 my1 - my2
-    select top cell
-    select area locali
-    lassign [select bbox] - gy1 - gy2
-    select clear
-    units {*}$u
-    set x0 [expr {$rx1 + $w / 2.0}]
-    return [dict create name $name x0 $x0 pitch [expr {($rx2 - $rx1 - $w) / ($n - 1)}] \
-        pad [expr {$x0 - $mx1}] ry1 $ry1 ry2 $ry2 my1 $my1 my2 $my2 \
-        gy1 $gy1 gy2 $gy2]
-}
-
-# runs of neighbouring pads, by net
-proc runs {nets} {
-    set out [dict create]
-    set i 0
-    foreach n $nets {
-        if {[dict exists $out $n] && [lindex [dict get $out $n] end end] == $i - 1} {
-            set r [dict get $out $n]
-            lset r end [concat [lindex $r end] $i]
-            dict set out $n $r
-        } else {
-            dict lappend out $n [list $i]
-        }
-        incr i
-    }
-    return $out
-}
-
-# One end of the strips, north (side 1) or south (side -1). A net with more than one run of pads
-# gets a metal2 track past the guard ring. The ring is tied only by the mcons of the vss stubs.
-proc wireend {side nets} {
-    global STRIPS
-    set pitch [dict get $STRIPS pitch]
-    set pad [dict get $STRIPS pad]
-    if {$side > 0} {
-        set yp [dict get $STRIPS my2]
-        set yin [expr {[dict get $STRIPS ry2] + 0.1}]
-        set yring [expr {[dict get $STRIPS gy2] - 0.085}]
-    } else {
-        set yp [dict get $STRIPS my1]
-        set yin [expr {[dict get $STRIPS ry1] - 0.1}]
-        set yring [expr {[dict get $STRIPS gy1] + 0.085}]
-    }
-    set ytrack [expr {$yring + $side * 0.9}]
-    set tracks [dict create]
-    dict for {net pieces} [runs $nets] {
-        foreach run $pieces {
-            set xa [expr {[dict get $STRIPS x0] + [lindex $run 0] * $pitch}]
-            set xb [expr {[dict get $STRIPS x0] + [lindex $run end] * $pitch}]
-            if {[llength $run] > 1} {
-                rect m1 [expr {$xa - $pad}] [expr {min($yin, $yp)}] [expr {$xb + $pad}] [expr {max($yin, $yp)}]
-            }
-        }
-        if {[llength $pieces] < 2} { continue }
-        dict set tracks $net $ytrack
-        set xs {}
-        foreach run $pieces {
-            set x [expr {[dict get $STRIPS x0] + [lindex $run 0] * $pitch}]
-            lappend xs $x
-            set y0 [expr {$yp - $side * 0.5}]
-            rect m1 [expr {$x - 0.15}] [expr {min($y0, $ytrack)}] [expr {$x + 0.15}] [expr {max($y0, $ytrack)}]
-            via1 $x $ytrack
-            if {$net eq "vss"} {
-                rect mcon [expr {$x - 0.085}] [expr {$yring - 0.085}] [expr {$x + 0.085}] [expr {$yring + 0.085}]
-            }
-        }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$ytrack - 0.16}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$ytrack + 0.16}]
-        set ytrack [expr {$ytrack + $side * 0.7}]
-    }
-    return [list $tracks $ytrack]
-}
-
 begin divider
 
 # strip order and pad nets
@@ -99,7 +14,7 @@ foreach half {top bottom} {
 }
 
 # strips centred on the origin
-set STRIPS [rescell 0.69 160 10]
+set STRIPS [rescell 0p69 0.69 160 10]
 load divider
 box values 0 0 0 0
 getcell [dict get $STRIPS name] child 0 0 parent 0 0

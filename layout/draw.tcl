@@ -225,3 +225,163 @@ proc drawtracks {} {
         rect m3 [expr {$::XMIN($key) - 0.165}] [expr {$y - 0.165}] [expr {$x2 + 0.165}] [expr {$y + 0.165}]
     }
 }
+
+# poly resistor strips from the kit's generator, size 0p35 or 0p69 and so on, probed in um
+proc rescell {size w l n} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$size w $w l $l nx $n m 1 guard 1]
+    load $name
+    set u [units]
+    units microns
+    select top cell
+    select area ppolyres
+    lassign [select bbox] rx1 ry1 rx2 ry2
+    select top cell
+    select area metal1
+    lassign [select bbox] mx1 my1 - my2
+    select top cell
+    select area locali
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    select clear
+    units {*}$u
+    set x0 [expr {$rx1 + $w / 2.0}]
+    return [dict create name $name x0 $x0 pitch [expr {($rx2 - $rx1 - $w) / ($n - 1)}] \
+        pad [expr {$x0 - $mx1}] ry1 $ry1 ry2 $ry2 my1 $my1 my2 $my2 gx1 $gx1 gy1 $gy1 gy2 $gy2]
+}
+
+# runs of neighbouring pads, by net
+proc runs {nets} {
+    set out [dict create]
+    set i 0
+    foreach n $nets {
+        if {[dict exists $out $n] && [lindex [dict get $out $n] end end] == $i - 1} {
+            set r [dict get $out $n]
+            lset r end [concat [lindex $r end] $i]
+            dict set out $n $r
+        } else {
+            dict lappend out $n [list $i]
+        }
+        incr i
+    }
+    return $out
+}
+
+# One end of the strips, north (side 1) or south (side -1). A net with more than one run of pads
+# gets a metal2 track past the guard ring. The ring is tied only by the mcons of the vss stubs.
+proc wireend {side nets} {
+    global STRIPS
+    set pitch [dict get $STRIPS pitch]
+    set pad [dict get $STRIPS pad]
+    if {$side > 0} {
+        set yp [dict get $STRIPS my2]
+        set yin [expr {[dict get $STRIPS ry2] + 0.1}]
+        set yring [expr {[dict get $STRIPS gy2] - 0.085}]
+    } else {
+        set yp [dict get $STRIPS my1]
+        set yin [expr {[dict get $STRIPS ry1] - 0.1}]
+        set yring [expr {[dict get $STRIPS gy1] + 0.085}]
+    }
+    set ytrack [expr {$yring + $side * 0.9}]
+    set tracks [dict create]
+    dict for {net pieces} [runs $nets] {
+        foreach run $pieces {
+            set xa [expr {[dict get $STRIPS x0] + [lindex $run 0] * $pitch}]
+            set xb [expr {[dict get $STRIPS x0] + [lindex $run end] * $pitch}]
+            if {[llength $run] > 1} {
+                rect m1 [expr {$xa - $pad}] [expr {min($yin, $yp)}] [expr {$xb + $pad}] [expr {max($yin, $yp)}]
+            }
+        }
+        if {[llength $pieces] < 2} { continue }
+        dict set tracks $net $ytrack
+        set xs {}
+        foreach run $pieces {
+            set x [expr {[dict get $STRIPS x0] + [lindex $run 0] * $pitch}]
+            lappend xs $x
+            set y0 [expr {$yp - $side * 0.5}]
+            rect m1 [expr {$x - 0.15}] [expr {min($y0, $ytrack)}] [expr {$x + 0.15}] [expr {max($y0, $ytrack)}]
+            via1 $x $ytrack
+            if {$net eq "vss"} {
+                rect mcon [expr {$x - 0.085}] [expr {$yring - 0.085}] [expr {$x + 0.085}] [expr {$yring + 0.085}]
+            }
+        }
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$ytrack - 0.16}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$ytrack + 0.16}]
+        set ytrack [expr {$ytrack + $side * 0.7}]
+    }
+    return [list $tracks $ytrack]
+}
+
+# Row of devices {name model w l d g s} or gaps {gap um}, left to right from x0. A gate net
+# marked with a star joins its neighbours' gates on a metal1 strap 0.7 um below the pads, with one stub at the
+# strap's west end. Stubs of the nets in up leave the row upwards from the top of their strips. A net in
+# local joins two neighbouring strips across the gap on metal1 and has no stub.
+proc strapped_row {ch x0 yb items {up {}} {local {}}} {
+    set drop 0.7
+    set xd $x0
+    set ext [list 1e9 1e9 -1e9 -1e9]
+    set run {}
+    set first [llength $::STUBS]
+    lappend items {end}
+    foreach it $items {
+        set strapped [expr {[llength $it] == 7 && [string index [lindex $it 5] end] eq "*"}]
+        if {!$strapped && $run ne ""} {
+            lassign $run net xstub pads
+            foreach gx $pads {
+                rect m1 [expr {$gx - 0.165}] [expr {$yb - $drop - 0.2}] [expr {$gx - 0.025}] $yb
+            }
+            rect m1 [expr {[lindex $pads 0] - 0.165}] [expr {$yb - $drop - 0.2}] \
+                    [expr {[lindex $pads end] - 0.025}] [expr {$yb - $drop}]
+            stub $ch $net $xstub $yb
+            set run {}
+        }
+        switch -- [lindex $it 0] {
+            end { continue }
+            gap {
+                set xd [expr {$xd + [lindex $it 1]}]
+                continue
+            }
+        }
+        lassign $it name model w l nd ng ns
+        set gate [expr {$strapped ? "" : $ng}]
+        set mark [llength $::STUBS]
+        set drain $xd
+        lassign [dev $ch $name $model $w $l $xd $yb [list $nd $gate $ns]] x1 y1 x2 y2 xd gx xg
+        for {set i $mark} {$i < [llength $::STUBS]} {incr i} {
+            lassign [lindex $::STUBS $i] - net - y
+            if {$y != $yb && $net in $up} { lset ::STUBS $i 3 [expr {$y + $w - 0.32}] }
+            if {$y != $yb && $net in $local} { lset ::STUBS $i 3 [expr {$y + ($w - 0.32) / 2.0}] }
+        }
+        if {$strapped} {
+            set net [string trimright $ng *]
+            if {$run eq ""} { set run [list $net $xg {}] }
+            lset run 2 [list {*}[lindex $run 2] $gx]
+            if {$nd eq $net} {
+                set ::STUBS [lreplace $::STUBS $mark $mark]
+                rect m1 [expr {$drain - 0.115}] [expr {$yb - $drop - 0.1}] [expr {$drain + 0.115}] [expr {$yb + 0.4}]
+                rect m1 [expr {$drain - 0.115}] [expr {$yb - $drop - 0.1}] $gx [expr {$yb + 0.115}]
+            }
+        }
+        set ext [list [expr {min([lindex $ext 0], $x1)}] [expr {min([lindex $ext 1], $y1)}] \
+                      [expr {max([lindex $ext 2], $x2)}] [expr {max([lindex $ext 3], $y2)}]]
+    }
+
+    # local nets bridged across the gap between neighbours
+    set kept [lrange $::STUBS 0 [expr {$first - 1}]]
+    set joins [dict create]
+    foreach s [lrange $::STUBS $first end] {
+        lassign $s - net x y
+        if {$net in $local} {
+            dict lappend joins $net [list $x $y]
+        } else {
+            lappend kept $s
+        }
+    }
+    set ::STUBS $kept
+    dict for {net ends} $joins {
+        if {[llength $ends] != 2} { error "local net $net has [llength $ends] ends" }
+        lassign $ends a b
+        set y [lindex $a 1]
+        rect m1 [expr {min([lindex $a 0], [lindex $b 0]) - 0.115}] [expr {$y - 0.16}] \
+                [expr {max([lindex $a 0], [lindex $b 0]) + 0.115}] [expr {$y + 0.16}]
+    }
+    return $ext
+}

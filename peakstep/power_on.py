@@ -11,8 +11,8 @@ CHECK_AFTER = 100e-6
 WINDOW = 1e-6
 
 
-def figures(rows, vdd):
-    check = RAMP_END + CHECK_AFTER
+def figures(rows, vdd, ramp_end=RAMP_END):
+    check = ramp_end + CHECK_AFTER
     if rows[-1]["time"] < check * (1 - 1e-6):
         raise MeasureError(f"the run stops before {check * 1e6:g} us")
     last = [row for row in rows if check - WINDOW <= row["time"] <= check * (1 + 1e-6)]
@@ -26,7 +26,7 @@ def figures(rows, vdd):
     }
     rises = [row["time"] for row in rows if row["ready"] > vdd / 2]
     if rises:
-        found["ready_us"] = 1e6 * (rises[0] - RAMP_END)
+        found["ready_us"] = 1e6 * (rises[0] - ramp_end)
     return found
 
 

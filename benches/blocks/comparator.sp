@@ -33,7 +33,7 @@ Rt2 low t2_in 1k
 Rt3 low t3_in 1k
 Rt4 high t4_in 1k
 Xctrl vin 0 cal_in eq_in t0_in t1_in t2_in t3_in t4_in g2 cmp cal cal_b eq_i eq_b
-+ trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 ctrl
++ trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 vin vin sar_en ctrl
 
 * comparator, with the loads that core puts on n1, ta and g2 in calibration
 Xea1 vin 0 inp inn n1 ta pb eq_i eq_b ea1

@@ -27,7 +27,7 @@ Rg2 g2_source g2 10k
 
 * The eq output is named eq_i, because let reads v(eq) as the comparison operator eq.
 Xctrl vin 0 cal_in eq_in t0_in t1_in t2_in t3_in t4_in g2 cmp cal cal_b eq_i eq_b
-+ trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 ctrl
++ trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 vin vin sar_en ctrl
 
 * switch terminals and the core's n-well
 * The load pmos bodies have their own source, so the supply current is that of ctrl alone.

@@ -25,7 +25,7 @@ Cen en 0 10f
 
 Xlogic vin 0 clk en cmp cal_l eq_l t0_l t1_l t2_l t3_l t4_l ready trim_logic
 Xctrl vin 0 cal_l eq_l t0_l t1_l t2_l t3_l t4_l g2 cmp cal cal_b eq eq_b
-+ trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 ctrl
++ trim0 trim1 trim2 trim3 trim4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 vin vin sar_en ctrl
 
 * test-only comparator
 * g2 falls, so cmp rises, exactly when the code on trim0..trim4 is above target. Each bit is

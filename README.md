@@ -16,6 +16,7 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 
   pass's sense finger ── sense ── keeper ── sinks from vout below its threshold
   g2 ── nand2 (cal) ── cmp ──► trim_sar ──► trim[4:0], cal, eq, ready
+  vin ── monitor (vref, cal_b) ── good ── and2 (en) ── trim_sar's en
 ```
 
 ## Results
@@ -40,9 +41,16 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | settling within 1 % after a 500 ns step to no load from 5 mA and from 300 uA, 20 and 100 pF | 5 us | 4.18 us | slow_cold, 5 mA, 100 pF | extracted leaves |
 | peak-to-peak of vout over the last 20 us of 40 after that step | 2.4 mV | 0.078 mV | slow_cold, 5 mA, 20 pF | extracted leaves |
 | supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves |
-| error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 1.45 mV | slow_cold | extracted leaves |
+| error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 2.04 mV | fast_hot | extracted leaves |
+| error 100 us after vin ramps from 0 V to 1.45 V in 20 us and on at 1 mV/us, en tied to vin; ready high then | 10 mV | 2.23 mV | fast_hot | extracted leaves |
+| code after that slow ramp against the same seed's start-up from a steady supply | 1 LSB | 0 LSB | every corner | extracted leaves |
+| error after the slow ramp, seeds 1 to 7 at typical and slow_cold | 10 mV | 2.30 mV | typical sample 4 | extracted leaves |
+| code after the slow ramp against a steady supply, seeds 1 to 7 at typical and slow_cold | 1 LSB | 0 LSB | every seed | extracted leaves |
 | error from 10 us after vin returns from 20 us at 1.30 V, code held, 1 and 10 mA, 100 pF | 1 % | 0.37 % | slow_cold, 10 mA | extracted leaves |
 | rise of vout above its level before that sag | 300 mV | 202 mV | slow_cold, 10 mA | extracted leaves |
+| error from 10 us after vin returns from 20 us at 1.25 V, 30 mV over the monitor's falling threshold's upper limit, logic on and clock stopped, 1 and 10 mA; code kept and ready high throughout | 1 % | 0.33 % | slow_cold, 10 mA | extracted leaves |
+| error 100 us after vin returns from 20 us at 0.8 V, clock running; ready fell and the search ran again | 12 mV | 1.99 mV | fast_hot | extracted leaves |
+| error 100 us after vin returns from 5 us at 1.40 V during the search's second bit; the search restarted | 12 mV | 2.38 mV | fast_hot | extracted leaves |
 | undershoot, both edges | 300 mV | 263 mV | fast_hot, 20 pF | extracted leaves |
 | overshoot, both edges | 300 mV | 208 mV | fast_hot, 20 pF | extracted leaves |
 | undershoot, three seeds at slow_cold and fast_hot | 300 mV | 265 mV | fast_hot, 20 pF, sample 3 | extracted leaves |
@@ -50,7 +58,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | recovery after the heavy edge | 5 us | 1.72 us | slow_cold, 20 pF | extracted leaves |
 | recovery after the light edge | 5 us | 1.92 us | fast_hot, 100 pF | extracted leaves |
 | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves |
-| quiescent current at 100 uA, clock stopped | 30 uA | 10.16 uA | typical | extracted leaves |
+| quiescent current at 100 uA, clock stopped | 30 uA | 10.47 uA | typical | extracted leaves |
 | model against transistors, trim code, 16 seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves |
 | model against transistors, error after trim, 16 seeds | 1.5 mV | 0.50 mV | typical sample 8 | model, extracted leaves |
 | logic bench failures, Verilator and Icarus | 0 | 0 |  | RTL |
@@ -64,6 +72,11 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | ea1's tail current from the bias mirror | 1.8 to 2.2 uA | 1.944 uA | slow_cold | extracted bias alone, `signoff run signoff/bias.toml` |
 | keeper's sink with no load | 50 uA | 27.75 uA | fast_hot | extracted keeper alone, `signoff run signoff/keeper.toml` |
 | keeper's sink with the pass device at 100 uA | 20 nA | 1.74 nA | fast_hot | extracted keeper alone, `signoff run signoff/keeper.toml` |
+| supply monitor's rising threshold, 16 seeds | 1.46 to 1.54 V | 1.476 to 1.513 V | fast_hot to typical | extracted monitor alone, `signoff run signoff/monitor.toml` |
+| supply monitor's fall under its rising threshold while the search runs, 16 seeds | 28 to 42 mV | 33.3 to 37.9 mV | slow_cold, fast_hot | extracted monitor alone, `signoff run signoff/monitor.toml` |
+| supply monitor's falling threshold with the code held, 16 seeds | 1.12 to 1.22 V | 1.150 to 1.178 V | fast_hot, typical | extracted monitor alone, `signoff run signoff/monitor.toml` |
+| supply monitor's output under its rising threshold on a ramp from 0 V, 16 seeds | 0.1 V | 0.063 V | slow_cold | extracted monitor alone, `signoff run signoff/monitor.toml` |
+| supply monitor's current, 16 seeds | 0.5 uA | 0.381 uA | fast_hot | extracted monitor alone, `signoff run signoff/monitor.toml` |
 | error before trim (code 10000), 200 seeds a corner, `make spread` |  | 18.6 mV | fast_hot | model on block runs, core alone extracted |
 | error after trim, 200 seeds a corner, `make spread` | 10 mV | 6.04 mV | fast_hot | model on block runs, core alone extracted |
 | supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 26.1 dB | slow_cold, 100 pF | extracted leaves |
@@ -71,7 +84,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | undershoot, both edges (stretch, missed) | 200 mV | 263 mV | fast_hot, 20 pF | extracted leaves |
 | overshoot, both edges (stretch, missed) | 200 mV | 208 mV | fast_hot, 20 pF | extracted leaves |
 
-The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the gain margin, the ring and the step to no load, the supply current with no load, the power-on from a supply ramp and the supply sag, and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. A resistor in series with C2 puts a zero under the non-dominant pair, so the loop is damped at light load as well as stable by its phase margin: the gain margin, the ring of a 10 uA step and the settling after a step to no load have rows beside the phase margin (doc/notes/light_load_damping.md). The gain margin with no load and 100 pF at fast_hot stays under 6 dB on two of the three seeds (5.63 and 5.94 dB) and stands in signoff/pending, since more resistance rings with 20 pF and a larger C2 or C1 costs the supply rejection. The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
+The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the gain margin, the ring and the step to no load, the supply current with no load, the power-on from a fast and a slow supply ramp, the supply sags and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. A resistor in series with C2 puts a zero under the non-dominant pair, so the loop is damped at light load as well as stable by its phase margin: the gain margin, the ring of a 10 uA step and the settling after a step to no load have rows beside the phase margin (doc/notes/light_load_damping.md). The gain margin with no load and 100 pF at fast_hot is 6.25 dB at worst on the seeds as now drawn, and was 5.63 and 5.94 dB on two seeds of the earlier draw, before ctrl's and2 moved every seed's mismatch (doc/notes/power_on_reset.md), so its margin is thin. A supply monitor holds the logic in reset until vin passes 1.50 V, so that en may be tied to vin: the search then runs on a supply that serves it, a sag which the regulator rides through keeps the code, and a deeper sag or one during the search makes the regulator trim again (doc/notes/monitor.md, doc/notes/power_on_reset.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
 The model's rows compare its prediction with the same seed's start-up with every leaf extracted, and the spread's figures come from doc/spread.csv (`make spread`, outside CI, last run with the core alone drawn); doc/design.md describes both. The slacks and violations come from the kit's stock OpenROAD flow on sky130_fd_sc_hd, run by the flow bench, with the slow Liberty at ss, -40 C, 1.60 V and the fast one at ff, -40 C, 1.95 V. What is not met stands in signoff/pending, and CI prints that list.
 
@@ -86,6 +99,7 @@ Every analog block is drawn as its own leaf by a script in layout/ (`make layout
 | divider | 12.9 by 176.8 | 2,258 | doc/divider_layout.png |
 | bias | 58.1 by 8.4 | 490 | doc/bias_layout.png |
 | keeper | 112.6 by 15.0 | 1,686 | doc/keeper_layout.png |
+| monitor | 68.1 by 226.3 | 15,438 | doc/monitor_layout.png |
 
 The areas are LEAF.area_um2 of `signoff run signoff/LEAF.toml`. The pass array's straps and diffusion contacts, reckoned by hand at the kit's high resistance corner, are 0.595 ohm at vin (0.526 ohm of it in 1624 diffusion contacts) and 0.606 ohm at vout (0.536 ohm in 1566), 7.7 and 7.9 mV at 13 mA; every bench of the regulator carries them as 0.6 and 0.61 ohm (doc/notes/pass_layout.md).
 
@@ -97,7 +111,7 @@ The areas are LEAF.area_um2 of `signoff run signoff/LEAF.toml`. The pass array's
 
 ![the bias mirror's layout](doc/bias_layout.png)
 
-<img src="doc/divider_layout.png" alt="the divider's layout" height="450">
+<img src="doc/divider_layout.png" alt="the divider's layout" height="450"> <img src="doc/monitor_layout.png" alt="the supply monitor's layout" height="450">
 
 ![start-up at typical](doc/startup.png)
 
@@ -114,7 +128,7 @@ The start-up plot is made by `make startup` (peakstep/plot.py, from the typical 
 | ibias | 1 uA bias current into the regulator | |
 | cal, eq, trim[4:0] | calibration controls from trim_sar, through ctrl's kit cells | |
 | cmp | comparator decision to trim_sar | |
-| clk, en, ready | trim_sar's 1 MHz clock, its enable (which may be tied to vin) and its sign that the loop is closed | |
+| clk, en, ready | trim_sar's 1 MHz clock, which must run while ready is low; the enable, which may be tied to vin, since the supply monitor holds trim_sar in reset until vin passes 1.50 V; and the sign that the loop is closed | |
 
 The supply currents are the quiescent row and the loop bench's supply_no_load row of `signoff run signoff/ldo.toml`, and the lowest load is from `make light-load`, with every leaf extracted. The pass array's drawn straps and diffusion contacts, 0.595 ohm at vin and 0.606 ohm at vout by hand (doc/notes/pass_layout.md), are in series with it in the regulator's benches and in its own, and take 9 mV of the pass gate's 24 mV margin over its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V (pass_gate_13m, `signoff run signoff/pass.toml`, 0.365 V). The vin limit keeps 11 mV of that margin; 1.11 ohm would bring pg to its floor. The vout limit holds the drop to the load under 0.5 mV at the 1 mA where the error after trim is judged, since the divider senses at the pin (doc/notes/pass.md).
 
@@ -128,12 +142,13 @@ On a fresh machine of the project's kind:
 
 | command | what it does |
 |---|---|
-| `make layout` | draws every analog leaf (core, pass, divider, bias, keeper) in Magic from its script in layout/ into build/layout/LEAF.gds and prints its size |
+| `make layout` | draws every analog leaf (core, pass, divider, bias, keeper, monitor) in Magic from its script in layout/ into build/layout/LEAF.gds and prints its size |
 | `make layout-png` | draws doc/LEAF_layout.png of each leaf from its GDS with KLayout's Python ($PYTHON_EXE) |
 | `make shift` | runs the sign-off benches on the schematics and with every drawn leaf extracted, and writes doc/extraction_shift.md with the wiring of the loop's nodes |
 | `make startup` | builds the logic, runs the whole regulator at typical with its logic in ngspice, prints ready time, code and error, and draws build/startup.png |
 | `make test` | builds the logic and runs the tests (pytest) |
 | `make light-load` | sweeps the loop from no load to 100 uA at each corner with every leaf extracted, with a 2 uA grid from 0.4 to 1.5 times the keeper's threshold, prints the lowest load that keeps 45 degrees, and lists the phase and gain margin at every point on the nominal devices and on the three seeds of the keeper rows |
+| `make supply-floor` | runs the search on a steady supply from 1.0 to 1.6 V with the supply monitor bypassed, on nominal devices and on seeds 1 to 7, and writes doc/supply_floor.md |
 | `make crossings` | runs each block's bench at the crossings of the ranges and writes doc/crossings.md |
 | `make loop-mc` | runs the loop (no load, the keeper's threshold, 70 and 100 uA) and the quiescent current on 16 mismatch seeds at each corner and writes doc/mismatch.md |
 | `make spread` | runs the model's block runs on 200 seeds at each corner on the extracted leaves, eight at a time, and writes doc/spread.csv and doc/spread.png |

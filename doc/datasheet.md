@@ -16,6 +16,7 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 
   pass's sense finger ── sense ── keeper ── sinks from vout below its threshold
   g2 ── nand2 (cal) ── cmp ──► trim_sar ──► trim[4:0], cal, eq, ready
+  vin ── monitor (vref, cal_b) ── good ── and2 (en) ── trim_sar's en
 ```
 
 ## Pins
@@ -27,8 +28,8 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 | vout | output | 1.2 V, from no load to 10 mA, into 20 to 100 pF; the lowest load that keeps 45 degrees is 0 uA | under 0.5 ohm from the pin to the load |
 | vref | input | 0.6 V reference, driven through 10 kohm in every bench | |
 | ibias | input | 1 uA bias current into the regulator | |
-| clk | input | 1 MHz calibration clock of trim_sar, which may stop once ready is high | |
-| en | input | enable of trim_sar, active high; low returns it to the off state; may be tied to vin (Supply ramps and sags) | |
+| clk | input | 1 MHz calibration clock of trim_sar; it must run while ready is low, and may stop once ready is high | |
+| en | input | enable, active high; low returns trim_sar to the off state. It may be driven by logic on vin or tied to vin, since the supply monitor holds trim_sar in reset below its rising threshold (Supply ramps and sags) | |
 | ready | output | high once the loop is closed with the trimmed code | |
 | cal, eq, trim[4:0] | internal | calibration controls from trim_sar, through ctrl's kit cells | |
 | cmp | internal | comparator decision from ctrl's nand2 to trim_sar | |
@@ -115,10 +116,22 @@ Every figure in this table is the worst over the corners, load points and mismat
 | step_zero_settle | settling within 1 % after a 500 ns step to no load from 5 mA and from 300 uA, 20 and 100 pF | 5 us | 4.18 us | slow_cold, 5 mA, 100 pF | extracted leaves | signoff run |
 | step_zero_ripple | peak-to-peak of vout over the last 20 us of 40 after that step | 2.4 mV | 0.078 mV | slow_cold, 5 mA, 20 pF | extracted leaves | signoff run |
 | supply_no_load | supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves | signoff run |
-| power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 1.45 mV | slow_cold | extracted leaves | signoff run |
+| power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 2.04 mV | fast_hot | extracted leaves | signoff run |
 | power_on_ready | ready high 100 us after that ramp | high | high | every corner | extracted leaves | signoff run |
 | supply_sag | error against vout before the sag, from 10 us after vin returns from 20 us at 1.30 V, code held, 100 pF | 1 % | 0.37 % | slow_cold, 10 mA | extracted leaves | signoff run |
 | supply_sag_overshoot | rise of vout above its level before that sag | 300 mV | 202 mV | slow_cold, 10 mA | extracted leaves | signoff run |
+| power_on_slow, power_on_slow_ready | error and ready 100 us after vin ramps from 0 V to 1.45 V in 20 us and on at 1 mV/us, en tied to vin, 1 mA, 100 pF | 10 mV, high | 2.23 mV, high | fast_hot | extracted leaves | signoff run |
+| power_on_slow_code | code after that ramp against the same seed's start-up from a steady supply | 1 LSB | 0 LSB | every corner | extracted leaves | signoff run |
+| power_on_slow_seeds, _ready, _code | the same on seeds 1 to 7 at typical and slow_cold | 10 mV, high, 1 LSB | 2.30 mV, high, 0 LSB | typical sample 4 | extracted leaves | signoff run |
+| supply_sag_held, _ready, _code | error from 10 us after vin returns from 20 us at 1.25 V, logic on, clock stopped, 1 and 10 mA, 100 pF; ready and code through it | 1 %, high, 0 LSB | 0.33 %, high, 0 LSB | slow_cold, 10 mA | extracted leaves | signoff run |
+| supply_sag_deep, _reset, _ready | error and ready 100 us after vin returns from 20 us at 0.8 V, clock running, 1 mA; ready fell | 12 mV, fell, high | 1.99 mV, fell, high | fast_hot | extracted leaves | signoff run |
+| supply_sag_search, _reset, _ready | error and ready 100 us after vin returns from 5 us at 1.40 V in the search's second bit, 1 mA; the logic reset | 12 mV, reset, high | 2.38 mV, reset, high | fast_hot | extracted leaves | signoff run |
+| monitor_rise | supply monitor's rising threshold, 16 seeds | 1.46 to 1.54 V | 1.476 to 1.513 V | fast_hot to typical | extracted monitor alone | signoff run signoff/monitor.toml |
+| monitor_hysteresis | its fall under the rising threshold while the search runs | 28 to 42 mV | 33.3 to 37.9 mV | slow_cold to fast_hot | extracted monitor alone | signoff run signoff/monitor.toml |
+| monitor_fall_held | its falling threshold with the code held | 1.12 to 1.22 V | 1.150 to 1.178 V | fast_hot to typical | extracted monitor alone | signoff run signoff/monitor.toml |
+| monitor_low_below | its output under the rising threshold on a ramp from 0 V | 0.1 V | 0.063 V | slow_cold | extracted monitor alone | signoff run signoff/monitor.toml |
+| monitor_supply | its supply current | 0.5 uA | 0.381 uA | fast_hot | extracted monitor alone | signoff run signoff/monitor.toml |
+| monitor_sag_search, monitor_sag_held | time its output is low in a 5 us sag to 1.40 V (search) and a 20 us sag to 0.8 V (code held) | 3 us, 15 us | 6.0 us, 20.5 us | typical, slow_cold | extracted monitor alone | signoff run signoff/monitor.toml |
 | undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 265 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
 | overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 210 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
 | trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 5.27 mV | typical sample 1 | extracted leaves | signoff run |
@@ -201,7 +214,26 @@ Both edges of the load step and a step from 5 mA to no load at fast_hot, the cor
 
 ## Supply ramps and sags
 
-en may be tied to vin. trim_sar then leaves reset when vin passes the logic's input threshold, near 0.9 V, and searches while the supply is still rising. On a ramp from 0 V to the corner's supply in 20 us with 1 mA and 100 pF, ready rises 40.5 us after the ramp ends and vout is within 1.45 mV of 1.200 V 100 us after it at every corner (power_on). The code found is 15 at every corner, one LSB below the 16 of a start from a steady supply, since the first decisions are taken on a supply of about 1 V.
+en may be tied to vin. A supply monitor holds trim_sar in reset through ctrl's and2 until vin passes its rising threshold, so the search runs on a supply that serves it, and flops that power up in any state are cleared. Once the search runs, a fall of vin 35 mV under the rising threshold resets it, and once the code is held only a fall below 1.17 V does. Below that, ready falls and the regulator trims again when the supply returns, so the clock must run while ready is low.
+
+| supply monitor, 16 seeds at every corner | limit | least | greatest |
+|---|---|---|---|
+| rising threshold | 1.46 to 1.54 V | 1.476 V | 1.513 V |
+| fall under the rising threshold, search running | 28 to 42 mV | 33.3 mV | 37.9 mV |
+| falling threshold, code held | 1.12 to 1.22 V | 1.150 V | 1.178 V |
+| output under the rising threshold, ramp from 0 V | 0.1 V | | 0.063 V |
+| supply current | 0.5 uA | 0.228 uA | 0.381 uA |
+
+The figures are the rows of `signoff run signoff/monitor.toml` on the extracted monitor, with vin ramped at 0.5 mV/us. The code found at a steady supply holds from 1.40 V up on every corner and seed that was run (doc/supply_floor.md), 76 mV under the lowest rising threshold.
+
+| figure, every leaf extracted, 1 mA, 100 pF | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| error 100 us after vin ramps from 0 V in 20 us, en tied to vin (mV), code | 1.41, 16 | 0.76, 16 | 2.04, 16 |
+| error 100 us after vin ramps to 1.45 V in 20 us and on at 1 mV/us (mV), code | 1.32, 16 | 0.78, 16 | 2.23, 16 |
+| error 100 us after vin returns from 0.8 V for 20 us, clock running (mV) | 1.34 | 0.74 | 1.99 |
+| error 100 us after vin returns from 1.40 V for 5 us in the search's second bit (mV) | 1.77 | 1.00 | 2.38 |
+
+These are the rows power_on, power_on_slow, supply_sag_deep and supply_sag_search of `signoff sim signoff/ldo.toml` on nominal devices. After the slow ramp the code equals that of a start from a steady supply at every corner. In both sags ready falls and the search runs again, and ready is high again 54.5 us after a deep sag's return and 52.5 us after the other's.
 
 MF2's pull gate q and the cancellation gate quiet are held by capacitors and weak ties to a replica level. Both are reset to it in calibration, and both are lifted back to it within about 1 us after a rise of the supply, while the cancellation unit's current exceeds four units (doc/notes/held_nodes.md). A rise of vin also drives MF2's push pair through a capacitor, so pg follows vin out of dropout (doc/notes/dropout_return.md).
 
@@ -211,7 +243,7 @@ MF2's pull gate q and the cancellation gate quiet are held by capacitors and wea
 | largest rise above the level before the sag, 1 mA / 10 mA (mV) | 81.8 / 143.1 | 85.3 / 202.3 | 77.0 / 131.6 |
 | largest dip below it, 1 mA / 10 mA (mV) | 280 / 271 | 186 / 186 | 376 / 361 |
 
-The figures are the supply_sag rows of `signoff run signoff/ldo.toml` with every analog block extracted. At 10 mA and slow_cold the pass device is in dropout during the sag and vout rests 47 mV low. After the return q follows n1 through its coupling capacitor and can rest up to 0.14 V above its level for tens of microseconds, which weakens MF2's pull until its tie brings it back (signoff/pending, held_q_above). A sag deeper than 1.30 V with the code held has no row.
+The figures are the supply_sag rows of `signoff run signoff/ldo.toml` with every analog block extracted. At 10 mA and slow_cold the pass device is in dropout during the sag and vout rests 47 mV low. After the return q follows n1 through its coupling capacitor and can rest up to 0.14 V above its level for tens of microseconds, which weakens MF2's pull until its tie brings it back (signoff/pending, held_q_above). With the logic on and the clock stopped after ready, a sag to 1.25 V keeps the code and ready at every corner, and vout is back within 0.33 % at worst from 10 us after the return (supply_sag_held, slow_cold, 10 mA).
 
 ## Supply rejection and noise
 
@@ -237,7 +269,7 @@ The logic bench runs 424 cases in Verilator and Icarus against a comparator that
 
 ## Layout
 
-Every analog block is drawn as a leaf of its own in Magic from the kit's device generators by a script in layout/, and every row of `signoff run signoff/ldo.toml` simulates the five extractions together, with ctrl's kit cells from the kit's netlists. The leaves are not yet placed together, so the nets between them carry the top level's estimated wire loads (5 fF on fb and 50 fF on vout) and the pass array's straps by hand. Each leaf passes KLayout's and Magic's design rules, matches its schematic in LVS and meets a row of its own in its configuration.
+Every analog block is drawn as a leaf of its own in Magic from the kit's device generators by a script in layout/, and every row of `signoff run signoff/ldo.toml` simulates the six extractions together, with ctrl's kit cells from the kit's netlists. The leaves are not yet placed together, so the nets between them carry the top level's estimated wire loads (5 fF on fb and 50 fF on vout) and the pass array's straps by hand. Each leaf passes KLayout's and Magic's design rules, matches its schematic in LVS and meets a row of its own in its configuration.
 
 | leaf | size (um) | area (um2) | its own row, worst | configuration |
 |---|---|---|---|---|
@@ -246,6 +278,7 @@ Every analog block is drawn as a leaf of its own in Magic from the kit's device 
 | divider | 12.9 by 176.8 | 2,258 | fb's phase behind vout at 1 MHz 4.60 degrees (slow_cold), at most 10 | signoff/divider.toml |
 | bias | 58.1 by 8.4 | 490 | ea1's tail current 1.944 to 2.033 uA, 1.8 to 2.2 uA | signoff/bias.toml |
 | keeper | 112.6 by 15.0 | 1,686 | sink with no load at most 27.75 uA, at most 50 uA; sink at 100 uA at most 1.74 nA, at most 20 nA | signoff/keeper.toml |
+| monitor | 68.1 by 226.3 | 15,438 | rising threshold 1.476 to 1.513 V over 16 seeds, 1.46 to 1.54 V; falling with the code held 1.150 to 1.178 V, 1.12 to 1.22 V; current at most 0.381 uA, at most 0.5 uA | signoff/monitor.toml |
 
 ![the core's layout](core_layout.png)
 
@@ -280,4 +313,4 @@ The divider: ten straight 0.69 by 160 um res_high_po strips, the halves interlea
 - The core is 269.8 um wide, over the 200 um planned, and the drawn keeper's mirror node is 0.18 pF, over the 0.13 pF aimed at (signoff/pending).
 - The leaves are not yet placed together: the nets between them carry estimated wire loads, and the pass array's strap resistance is reckoned by hand.
 - The kit's netlists of sky130_fd_sc_hd give no junction areas, so ctrl's cells are simulated without them.
-- In signoff's configuration of the regulator, every figure is labelled 'schematic' in its tables although the decks read the five extractions, and `make shift` checks which netlist each run's decks read (doc/extraction_shift.md).
+- In signoff's configuration of the regulator, every figure is labelled 'schematic' in its tables although the decks read the six extractions, and `make shift` checks which netlist each run's decks read (doc/extraction_shift.md).

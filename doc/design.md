@@ -75,6 +75,8 @@ The n1-side devices of ea2 and MF2 are units of ea1's load, so at the balanced n
 
 MF2's pull gate q and its cancellation gate quiet are held by 200 fF and ties of about 210 MOhm to the replica level qr, which conduct exponentially from above and give at most about 0.15 nA from below. quiet is reset to qr in calibration, as q is, so a power-on from a supply ramp with en tied to vin no longer leaves pg at vin. After a rise of the supply both are lifted from below by a shared 0.125 uA while the current of a copy of one cancellation unit exceeds four units of 62 nA; quiet follows the supply and not the loop, so a load step does not start the lift. On a rise of vin, a capacitor into a rectified mirror also drives MF2's push pair, so that pg follows vin out of dropout. The nodes checked, how each returns to its level and the attempts are in doc/notes/held_nodes.md and doc/notes/dropout_return.md.
 
+A supply monitor holds trim_sar in reset through ctrl's and2 until vin passes 1.50 V, and falls 35 mV under that while the search runs or below 1.17 V once the code is held (doc/notes/power_on_reset.md). Its rising threshold stands 76 mV above the lowest supply from which every run of `make supply-floor` finds its code. The rows power_on_slow (vin to 1.45 V in 20 us and on at 1 mV/us, nominal devices at every corner and seeds 1 to 7 at typical and slow_cold), supply_sag_held (1.25 V, logic on and clock stopped), supply_sag_deep (0.8 V, clock running) and supply_sag_search (1.40 V during the search's second bit) run the whole circuit with its logic and the monitor, and the monitor's own rows run 16 seeds at every corner in signoff/monitor.toml.
+
 The rows power_on (vin from 0 V in 20 us, en tied to vin, the whole circuit with its logic) and supply_sag with supply_sag_overshoot (vin to 1.30 V for 20 us with 1 us edges, code forced, 1 and 10 mA) run at every corner with every leaf extracted. `signoff run signoff/ldo.toml` gives 1.45 mV at worst 100 us after the ramp, and after the sag 0.37 % at worst from 10 us after the return and 202 mV of overshoot, both at slow_cold and 10 mA (1.71 mV, 0.32 % and 213 mV before the zero in C2's branch). Before the change vout stayed at 0 V after the ramp, the sag left vout 1.18 % low at slow_cold and 10 mA, and the return overshot by 251 mV there.
 
 ## Calibration
@@ -238,9 +240,13 @@ layout/keeper.tcl draws the keeper in the core's manner: the pmos row with the d
 
 The gates of the copy and the diode are joined by a metal1 strap below their gate pads with the diode drains on it, so sense needs only 6.7 um of track in channel P, and the sink and foot gates drop their own stubs onto the mirror line. Any capacitance between sense and mirror is multiplied by nine at the mirror, because the copy returns eight times the current that it draws through the diode; 2.4 fF is left, 1.6 fF of it inside the copies. The mirror node is 0.177 to 0.181 pF on the extracted keeper against 0.127 to 0.128 pF on the schematic, and its pole 36 to 39 MHz against 50 to 55 MHz, which stands in signoff/pending as keeper_mirror_drawn. The loop's gain margin with no load depends on sense's wiring more than on mirror's (doc/notes/keeper_layout.md), and the first drawing, with 0.235 pF on mirror and 47.7 fF on sense, had cost about 1 dB of it at fast_hot on seeds. The rows of signoff/keeper.toml (benches/leaves/keeper.sp, the pass device with pg swept and nb from the bias cell) give the sink with no load as 23.52, 19.29 and 27.75 uA and the sink with the pass device at 100 uA as 0.79, 0.63 and 1.74 nA at typical, slow_cold and fast_hot. The sink's 52 uA at most, at fast_hot with the pass device off, is 0.16 mA/um on its 0.33 um tracks.
 
+### Supply monitor
+
+layout/monitor.tcl draws the divider's 50 strips as one array with a vss dummy at each end, in order from vss to vin, and below it the rows of the comparator: the lvt load and the pair each ABBA between dummies, the tail's ten nb units and the sink's twenty. The tap is one net in the schematic and one line (TAP) in the script, which the planted fault monitor_tap_shift moves by one strip in both. The block is 68.1 by 226.3 um, most of it the divider, whose 8.3 Mohm keep it under 0.4 uA (doc/notes/monitor.md).
+
 ### With every block drawn
 
-signoff/ldo.toml lists the five leaves with their layouts and never ldo itself, so every row runs on their extractions together. cells/ldo.spice and benches/forced_ldo.inc keep only the estimated loads of the nets between the blocks (5 fF on fb, 50 fF on vout) and the pass array's strap resistors, until the leaves are placed together. `make shift` runs the sign-off benches once on the schematics and once with every leaf extracted, checks in each run's decks which netlist of each leaf was read, and sums each leaf's extracted wiring on the loop's nodes (doc/extraction_shift.md):
+signoff/ldo.toml lists the six leaves with their layouts and never ldo itself, so every row runs on their extractions together. cells/ldo.spice and benches/forced_ldo.inc keep only the estimated loads of the nets between the blocks (5 fF on fb, 50 fF on vout) and the pass array's strap resistors, until the leaves are placed together. `make shift` runs the sign-off benches once on the schematics and once with every leaf extracted, checks in each run's decks which netlist of each leaf was read, and sums each leaf's extracted wiring on the loop's nodes (doc/extraction_shift.md):
 
 | node | core | pass | divider | keeper | top level | total |
 |---|---|---|---|---|---|---|

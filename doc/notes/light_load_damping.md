@@ -75,7 +75,7 @@ With 20 pF no 10 uA step shows a second extremum of either sign. The supply curr
 
 The clean clone's `signoff run signoff/ldo.toml` on the same tree gave these figures again, and moved the rows that the zero was not aimed at as follows (before, after): error after trim 3.14 and 3.25 mV (fast_hot sample 3), start-up 46.4 and 46.4 us, quiescent current 10.06 and 10.16 uA, model error 0.89 and 0.50 mV with 0 LSB on every seed, power-on 1.71 and 1.45 mV, supply sag 0.32 and 0.37 %. The error with the code held across temperature rose from 3.12 to 6.49 mV at worst on the corners' seeds (fast_hot sample 1, codes 7 found at -40 C and 9 at 85 C, under its 10 mV); the cause was not analysed.
 
-The gain margin misses 6 dB on two of the three seeds at fast_hot, 100 pF and no load (5.63 and 5.94 dB); the row stands in signoff/pending with its attempts. `make light-load` on the same tree, with the 2 uA grid around the keeper's threshold, found no other point under 6 dB except sample 2 at 1 and 2 uA (5.75 and 5.86 dB), and kept 6.48 dB on the nominal devices. The next lever is the pass current that the keeper holds with no load, which sets gm3 there; it costs supply current with no load and moves the keeper's threshold, so it was not tried here.
+On the seeds of this change the gain margin missed 6 dB on two of the three at fast_hot, 100 pF and no load (5.63 and 5.94 dB), and the row stood in signoff/pending with its attempts. The supply monitor's and2 in ctrl later moved every seed's mismatch draw, and on the new seeds the row is met at 6.25 dB at worst (doc/notes/power_on_reset.md), so the margin is thin rather than mended. `make light-load` on the same tree, with the 2 uA grid around the keeper's threshold, found no other point under 6 dB except sample 2 at 1 and 2 uA (5.75 and 5.86 dB), and kept 6.48 dB on the nominal devices. The next lever is the pass current that the keeper holds with no load, which sets gm3 there; it costs supply current with no load and moves the keeper's threshold, so it was not tried here.
 
 ## Placement with pg's capacitance
 

@@ -30,3 +30,7 @@
 | sky130 models | pfet_01v8 at w 0.42 um and l 20 um fails BSIM4's parameter check at ss (Pclm negative) and the run aborts; pfet_01v8_lvt of that size and pfet_01v8 at w 0.5 um run | long pfet_01v8 devices are drawn 0.5 um wide or wider |
 | signoff | a row's out_of_reach is read as a list of files, the records of its attempts; a list of sentences makes the row an error ("there is no file ...") | the gain-margin row that is missed carries no out_of_reach; its attempts stand in doc/notes/light_load_damping.md and its pending row |
 | signoff | a figure far under its limit is taken for one printed without its unit's prefix and left unmeasured (ripple_mv of 0.073 against 2.4 mV in a run of two points) | the step_zero bench lists ripple_mv in as_printed |
+| signoff | a row with samples and no corners runs its seeds only at the typical corner | the monitor's rows on seeds list all three corners |
+| signoff run | a bench that no row uses is not run, and the run notes it ("not run, as no row uses them") | the supply floor bench in signoff/ldo.toml serves `make supply-floor` only |
+| ngspice | a seed's mismatch draw depends on the run folder's .spiceinit (ngbehavior=hsa); a deck copied out of the folder draws other mismatch | scratch reruns of a seed copy .spiceinit beside the deck |
+| ngspice | a kit device added anywhere before a block in the netlist moves that block's mismatch draw, so every seed is drawn anew (the and2 of ctrl moved the codes of seeds 1 to 7 at typical from 7, 15, 17, 20, 15, 15, 14 to 17, 13, 17, 16, 16, 19, 12) | new blocks are placed last in ldo; ctrl's and2 is where the logic needs it, and the figures on seeds are those of the new draw |
