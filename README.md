@@ -26,21 +26,21 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | figure | limit | worst | where | netlist |
 |---|---|---|---|---|
 | error after trim, nominal devices | 10 mV | 2.40 mV | fast_hot | extracted leaves |
-| error after trim, ten seeds at typical | 10 mV | 2.59 mV | typical sample 2 | extracted leaves |
-| error after trim, three seeds at each other corner | 10 mV | 3.25 mV | fast_hot sample 3 | extracted leaves |
-| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 5.27 mV | typical sample 1 | extracted leaves |
-| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 6.49 mV | fast_hot sample 1 | extracted leaves |
+| error after trim, ten seeds at typical | 10 mV | 2.81 mV | typical sample 4 | extracted leaves |
+| error after trim, three seeds at each other corner | 10 mV | 2.86 mV | fast_hot sample 3 | extracted leaves |
+| error with the code held across -40 and 85 C, ten seeds at typical | 10 mV | 4.81 mV | typical sample 7 | extracted leaves |
+| error with the code held across -40 and 85 C, three seeds at each other corner | 10 mV | 3.21 mV | fast_hot sample 2 | extracted leaves |
 | enable to trimmed output within 1 % | 100 us | 46.4 us | slow_cold | extracted leaves |
 | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 64.2 deg | slow_cold, 10 mA, 100 pF | extracted leaves |
 | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 61.1 deg | slow_cold, no load, 100 pF | extracted leaves |
-| phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner | 45 deg | 58.7 deg | slow_cold, no load, 100 pF, sample 3 | extracted leaves |
+| phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner | 45 deg | 56.8 deg | slow_cold, no load, 100 pF, sample 2 | extracted leaves |
 | gain margin, 100 uA to 10 mA, 20 and 100 pF | 6 dB | 11.9 dB | fast_hot, 100 uA, 100 pF | extracted leaves |
 | gain margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 6 dB | 6.48 dB | fast_hot, no load, 100 pF | extracted leaves |
-| gain margin with no load and at 52 uA, three seeds at each corner (missed, in signoff/pending) | 6 dB | 5.63 dB | fast_hot, no load, 100 pF, sample 2 | extracted leaves |
+| gain margin with no load and at 52 uA, three seeds at each corner | 6 dB | 6.25 dB | fast_hot, 52 uA, 100 pF, sample 3 | extracted leaves |
 | ring of a 10 uA load step from no load and from 10 uA, 20 and 100 pF: each extremum against the last of its sign | 0.25 | 0.20 | fast_hot, no load, 100 pF | extracted leaves |
 | settling within 1 % after a 500 ns step to no load from 5 mA and from 300 uA, 20 and 100 pF | 5 us | 4.18 us | slow_cold, 5 mA, 100 pF | extracted leaves |
 | peak-to-peak of vout over the last 20 us of 40 after that step | 2.4 mV | 0.078 mV | slow_cold, 5 mA, 20 pF | extracted leaves |
-| supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves |
+| supply current with no load, 100 pF | 60 uA | 40.3 uA | fast_hot | extracted leaves |
 | error 100 us after vin ramps from 0 V in 20 us with en tied to vin, 1 mA, 100 pF; ready high then | 12 mV | 2.04 mV | fast_hot | extracted leaves |
 | error 100 us after vin ramps from 0 V to 1.45 V in 20 us and on at 1 mV/us, en tied to vin; ready high then | 10 mV | 2.23 mV | fast_hot | extracted leaves |
 | code after that slow ramp against the same seed's start-up from a steady supply | 1 LSB | 0 LSB | every corner | extracted leaves |
@@ -53,14 +53,14 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | error 100 us after vin returns from 5 us at 1.40 V during the search's second bit; the search restarted | 12 mV | 2.38 mV | fast_hot | extracted leaves |
 | undershoot, both edges | 300 mV | 263 mV | fast_hot, 20 pF | extracted leaves |
 | overshoot, both edges | 300 mV | 208 mV | fast_hot, 20 pF | extracted leaves |
-| undershoot, three seeds at slow_cold and fast_hot | 300 mV | 265 mV | fast_hot, 20 pF, sample 3 | extracted leaves |
-| overshoot, three seeds at slow_cold and fast_hot | 300 mV | 210 mV | fast_hot, 20 pF, sample 3 | extracted leaves |
+| undershoot, three seeds at slow_cold and fast_hot | 300 mV | 269 mV | fast_hot, 100 pF, sample 2 | extracted leaves |
+| overshoot, three seeds at slow_cold and fast_hot | 300 mV | 214 mV | fast_hot, 20 pF, sample 2 | extracted leaves |
 | recovery after the heavy edge | 5 us | 1.72 us | slow_cold, 20 pF | extracted leaves |
 | recovery after the light edge | 5 us | 1.92 us | fast_hot, 100 pF | extracted leaves |
 | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves |
 | quiescent current at 100 uA, clock stopped | 30 uA | 10.47 uA | typical | extracted leaves |
-| model against transistors, trim code, 16 seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves |
-| model against transistors, error after trim, 16 seeds | 1.5 mV | 0.50 mV | typical sample 8 | model, extracted leaves |
+| model against transistors, trim code, 16 seeds | 1 LSB | 1 LSB | typical sample 6, fast_hot sample 2 | model, extracted leaves |
+| model against transistors, error after trim, 16 seeds (missed, in signoff/pending) | 1.5 mV | 2.65 mV | fast_hot sample 2 | model, extracted leaves |
 | logic bench failures, Verilator and Icarus | 0 | 0 |  | RTL |
 | outputs unknown after reset, Icarus | 0 | 0 |  | RTL |
 | worst setup slack, slow and fast Liberty, 5 % derate | 0 ns | 996.134 ns | slow | routed trim_sar |
@@ -79,8 +79,8 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | supply monitor's current, 16 seeds | 0.5 uA | 0.381 uA | fast_hot | extracted monitor alone, `signoff run signoff/monitor.toml` |
 | error before trim (code 10000), 200 seeds a corner, `make spread` |  | 18.6 mV | fast_hot | model on block runs, core alone extracted |
 | error after trim, 200 seeds a corner, `make spread` | 10 mV | 6.04 mV | fast_hot | model on block runs, core alone extracted |
-| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 26.1 dB | slow_cold, 100 pF | extracted leaves |
-| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 166 uVrms | fast_hot | extracted leaves |
+| supply rejection at 100 kHz, 10 mA (stretch) | 26 dB | 26.08 dB | slow_cold, 100 pF | extracted leaves |
+| output noise, 100 Hz to 1 MHz, estimate from .noise (stretch) | 300 uVrms | 163 uVrms | fast_hot | extracted leaves |
 | undershoot, both edges (stretch, missed) | 200 mV | 263 mV | fast_hot, 20 pF | extracted leaves |
 | overshoot, both edges (stretch, missed) | 200 mV | 208 mV | fast_hot, 20 pF | extracted leaves |
 
@@ -121,7 +121,7 @@ The start-up plot is made by `make startup` (peakstep/plot.py, from the typical 
 
 | pin | function | wiring limit |
 |---|---|---|
-| vin | supply, 1.65 to 1.95 V, shared with the pixel array; 10.16 uA less load at 100 uA and typical, and at most 39.9 uA in all with no load (fast_hot; 28.9 uA at slow_cold, 34.4 uA at typical) | under 0.3 ohm from the supply to the pass array's vin plate |
+| vin | supply, 1.65 to 1.95 V, shared with the pixel array; 10.47 uA less load at 100 uA and typical, and at most 40.3 uA in all with no load (fast_hot; 29.2 uA at slow_cold, 34.7 uA at typical) | under 0.3 ohm from the supply to the pass array's vin plate |
 | vss | ground | carries only the idle current |
 | vout | 1.2 V to the readout logic, 20 to 100 pF of its own, from no load to 10 mA; the lowest load that keeps 45 degrees is 0 uA at every corner | under 0.5 ohm from the pin to the load |
 | vref | 0.6 V reference | the benches drive it through 10 kohm |

@@ -23,7 +23,7 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 
 | pin | direction | function | wiring limit |
 |---|---|---|---|
-| vin | supply | 1.65 to 1.95 V, shared with the pixel array; at most 39.9 uA with no load (fast_hot), 10.16 uA less load at 100 uA (typical) | under 0.3 ohm from the supply to the pass array's vin plate |
+| vin | supply | 1.65 to 1.95 V, shared with the pixel array; at most 40.3 uA with no load (fast_hot), 10.47 uA less load at 100 uA (typical) | under 0.3 ohm from the supply to the pass array's vin plate |
 | vss | ground | carries only the idle current | |
 | vout | output | 1.2 V, from no load to 10 mA, into 20 to 100 pF; the lowest load that keeps 45 degrees is 0 uA | under 0.5 ohm from the pin to the load |
 | vref | input | 0.6 V reference, driven through 10 kohm in every bench | |
@@ -79,8 +79,8 @@ Every figure in this table is the worst over the corners, load points and mismat
 |---|---|---|---|---|---|---|
 | function_typical | error after trim, nominal devices, 1 mA | 10 mV | 1.81 mV | typical | extracted leaves | signoff run |
 | function | error after trim, nominal devices, 1 mA | 10 mV | 2.40 mV | fast_hot | extracted leaves | signoff run |
-| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 2.59 mV | typical sample 2 | extracted leaves | signoff run |
-| trim_error | error after trim, three seeds, 1 mA | 10 mV | 3.25 mV | fast_hot sample 3 | extracted leaves | signoff run |
+| trim_error_typical | error after trim, ten seeds, 1 mA | 10 mV | 2.81 mV | typical sample 4 | extracted leaves | signoff run |
+| trim_error | error after trim, three seeds, 1 mA | 10 mV | 2.86 mV | fast_hot sample 3 | extracted leaves | signoff run |
 | startup | enable to vout within 1 % | 100 us | 46.4 us | slow_cold | extracted leaves | signoff run |
 | phase_margin | phase margin, 100 uA to 10 mA, 20 and 100 pF | 45 deg | 64.2 deg | slow_cold, 10 mA, 100 pF | extracted leaves | signoff run |
 | undershoot | undershoot over both edges | 300 mV | 263 mV | fast_hot, 20 pF | extracted leaves | signoff run |
@@ -89,10 +89,10 @@ Every figure in this table is the worst over the corners, load points and mismat
 | recovery_light | recovery to 1 % after the light edge | 5 us | 1.92 us | fast_hot, 100 pF | extracted leaves | signoff run |
 | dropout | shift of vout from 1.8 to 1.65 V at 10 mA, with the pass array's straps | 1 % | 0.0176 % | slow_cold, -40 C | extracted leaves | signoff run |
 | quiescent | supply current less load at 100 uA, clock stopped | 30 uA | 10.16 uA | typical | extracted leaves | signoff run |
-| model_code_typical | model against transistors, trim code, ten seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves | signoff run |
-| model_code | model against transistors, trim code, three seeds | 1 LSB | 0 LSB | every seed | model, extracted leaves | signoff run |
-| model_error_typical | model against transistors, error after trim, ten seeds | 1.5 mV | 0.50 mV | typical sample 8 | model, extracted leaves | signoff run |
-| model_error | model against transistors, error after trim, three seeds | 1.5 mV | 0.45 mV | fast_hot sample 2 | model, extracted leaves | signoff run |
+| model_code_typical | model against transistors, trim code, ten seeds | 1 LSB | 1 LSB | typical sample 6 | model, extracted leaves | signoff run |
+| model_code | model against transistors, trim code, three seeds | 1 LSB | 1 LSB | fast_hot sample 2 | model, extracted leaves | signoff run |
+| model_error_typical (missed) | model against transistors, error after trim, ten seeds | 1.5 mV | 2.44 mV | typical sample 6 | model, extracted leaves | signoff run |
+| model_error (missed) | model against transistors, error after trim, three seeds | 1.5 mV | 2.65 mV | fast_hot sample 2 | model, extracted leaves | signoff run |
 | logic_bench | failures of the logic bench, Verilator and Icarus | 0 | 0 |  | RTL | signoff run |
 | logic_reset | outputs unknown after reset, Icarus | 0 | 0 |  | RTL | signoff run |
 | flow_setup_slow | worst setup slack, slow Liberty, 5 % derate | 0 ns | 996.134 ns | ss, -40 C, 1.60 V | routed trim_sar | signoff run |
@@ -108,14 +108,14 @@ Every figure in this table is the worst over the corners, load points and mismat
 | keeper_no_load_sink | keeper's sink with no load | 50 uA | 27.75 uA | fast_hot | extracted keeper alone | signoff run signoff/keeper.toml |
 | keeper_off_light | keeper's sink with the pass device at 100 uA | 20 nA | 1.74 nA | fast_hot | extracted keeper alone | signoff run signoff/keeper.toml |
 | phase_margin_light | phase margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 45 deg | 61.1 deg | slow_cold, no load, 100 pF | extracted leaves | signoff run |
-| phase_margin_keeper | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner, 20 and 100 pF | 45 deg | 58.7 deg | slow_cold, no load, 100 pF, sample 3 | extracted leaves | signoff run |
+| phase_margin_keeper | phase margin with no load and at the keeper's threshold of 52 uA, three seeds at each corner, 20 and 100 pF | 45 deg | 56.8 deg | slow_cold, no load, 100 pF, sample 2 | extracted leaves | signoff run |
 | gain_margin | gain margin, 100 uA to 10 mA, 20 and 100 pF | 6 dB | 11.9 dB | fast_hot, 100 uA, 100 pF | extracted leaves | signoff run |
 | gain_margin_light | gain margin with no load and at 10, 30 and 70 uA, 20 and 100 pF | 6 dB | 6.48 dB | fast_hot, no load, 100 pF | extracted leaves | signoff run |
-| gain_margin_keeper (missed) | gain margin with no load and at 52 uA, three seeds at each corner, 20 and 100 pF | 6 dB | 5.63 dB | fast_hot, no load, 100 pF, sample 2 | extracted leaves | signoff run |
+| gain_margin_keeper | gain margin with no load and at 52 uA, three seeds at each corner, 20 and 100 pF | 6 dB | 6.25 dB | fast_hot, 52 uA, 100 pF, sample 3 | extracted leaves | signoff run |
 | ring_decay | ring of a 10 uA load step from no load and from 10 uA, 20 and 100 pF: each extremum against the last of its sign | 0.25 | 0.20 | fast_hot, no load, 100 pF | extracted leaves | signoff run |
 | step_zero_settle | settling within 1 % after a 500 ns step to no load from 5 mA and from 300 uA, 20 and 100 pF | 5 us | 4.18 us | slow_cold, 5 mA, 100 pF | extracted leaves | signoff run |
 | step_zero_ripple | peak-to-peak of vout over the last 20 us of 40 after that step | 2.4 mV | 0.078 mV | slow_cold, 5 mA, 20 pF | extracted leaves | signoff run |
-| supply_no_load | supply current with no load, 100 pF | 60 uA | 39.9 uA | fast_hot | extracted leaves | signoff run |
+| supply_no_load | supply current with no load, 100 pF | 60 uA | 40.3 uA | fast_hot | extracted leaves | signoff run |
 | power_on | error 100 us after vin ramps from 0 V in 20 us, en tied to vin, 1 mA, 100 pF | 12 mV | 2.04 mV | fast_hot | extracted leaves | signoff run |
 | power_on_ready | ready high 100 us after that ramp | high | high | every corner | extracted leaves | signoff run |
 | supply_sag | error against vout before the sag, from 10 us after vin returns from 20 us at 1.30 V, code held, 100 pF | 1 % | 0.37 % | slow_cold, 10 mA | extracted leaves | signoff run |
@@ -132,12 +132,12 @@ Every figure in this table is the worst over the corners, load points and mismat
 | monitor_low_below | its output under the rising threshold on a ramp from 0 V | 0.1 V | 0.063 V | slow_cold | extracted monitor alone | signoff run signoff/monitor.toml |
 | monitor_supply | its supply current | 0.5 uA | 0.381 uA | fast_hot | extracted monitor alone | signoff run signoff/monitor.toml |
 | monitor_sag_search, monitor_sag_held | time its output is low in a 5 us sag to 1.40 V (search) and a 20 us sag to 0.8 V (code held) | 3 us, 15 us | 6.0 us, 20.5 us | typical, slow_cold | extracted monitor alone | signoff run signoff/monitor.toml |
-| undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 265 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
-| overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 210 mV | fast_hot, 20 pF, sample 3 | extracted leaves | signoff run |
-| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 5.27 mV | typical sample 1 | extracted leaves | signoff run |
-| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 6.49 mV | fast_hot sample 1 | extracted leaves | signoff run |
-| psrr (stretch) | supply rejection at 100 kHz, 10 mA | 26 dB | 26.1 dB | slow_cold, 100 pF | extracted leaves | signoff run |
-| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 166 uVrms | fast_hot, 100 pF | extracted leaves | signoff run |
+| undershoot_seeds | undershoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 269 mV | fast_hot, 100 pF, sample 2 | extracted leaves | signoff run |
+| overshoot_seeds | overshoot over both edges, three seeds at slow_cold and fast_hot | 300 mV | 214 mV | fast_hot, 20 pF, sample 2 | extracted leaves | signoff run |
+| trim_drift | error with the code held across -40 and 85 C, ten seeds | 10 mV | 4.81 mV | typical sample 7 | extracted leaves | signoff run |
+| trim_drift_corners | error with the code held across -40 and 85 C, three seeds | 10 mV | 3.21 mV | fast_hot sample 2 | extracted leaves | signoff run |
+| psrr (stretch) | supply rejection at 100 kHz, 10 mA | 26 dB | 26.08 dB | slow_cold, 100 pF | extracted leaves | signoff run |
+| noise (stretch) | output noise from 100 Hz to 1 MHz, an estimate from .noise | 300 uVrms | 163 uVrms | fast_hot, 100 pF | extracted leaves | signoff run |
 | undershoot_target (stretch, missed) | undershoot over both edges | 200 mV | 263 mV | fast_hot, 20 pF | extracted leaves | signoff run |
 | overshoot_target (stretch, missed) | overshoot over both edges | 200 mV | 208 mV | fast_hot, 20 pF | extracted leaves | signoff run |
 
@@ -196,11 +196,11 @@ Below 100 uA the output pole gm3/CL falls with the pass current while the crosso
 |---|---|---|---|---|
 | keeper's threshold T (uA) | 40.7 | 51.5 | 64.0 | keeper block bench, `make crossings`, schematic |
 | keeper's reference, added at 100 uA and 10 mA (uA) | 0.46 | 0.47 | 0.48 | the same |
-| supply current with no load, 100 pF (uA) | 28.9 | 34.4 | 39.9 | supply_no_load, signoff run, extracted leaves |
+| supply current with no load, 100 pF (uA) | 29.2 | 34.7 | 40.3 | supply_no_load, signoff run, extracted leaves |
 | lowest load that keeps 45 degrees, 20 and 100 pF | 0 uA | 0 uA | 0 uA | `make light-load`, extracted leaves |
 | phase margin with no load, 100 pF (deg) | 61.1 | 62.4 | 63.2 | phase_margin_light, signoff run, extracted leaves |
 | gain margin with no load, 100 pF (dB) | 8.93 | 7.56 | 6.48 | gain_margin_light, the same run |
-| gain margin with no load, 100 pF, three seeds, worst (dB) | 6.47 | 6.59 | 5.63 | gain_margin_keeper, the same run |
+| gain margin with no load, 100 pF, three seeds, worst (dB) | 8.79 | 7.39 | 6.32 | gain_margin_keeper, the same run |
 | ring decay of a 10 uA step from no load and from 10 uA, 100 pF, worst | 0.03 | 0.10 | 0.20 | ring_decay, the same run |
 | settling after a step from 5 mA to no load, 100 pF (us) | 4.18 | 3.84 | 3.82 | step_zero_settle, the same run |
 
@@ -308,7 +308,9 @@ The divider: ten straight 0.69 by 160 um res_high_po strips, the halves interlea
 
 ## Limitations
 
-- The gain margin with no load and 100 pF at fast_hot is 5.63 and 5.94 dB on two of the three seeds of gain_margin_keeper, under its 6 dB (6.48 dB on the nominal devices), with every analog block extracted (signoff/pending, doc/notes/light_load_damping.md).
+- The model's error after trim differs from the transistors' by 2.44 mV at typical seed 6 and 2.65 mV at fast_hot seed 2, against 1.5 mV, where the search on the transistors ends one code above the model's (signoff/pending).
+- The gain margin with no load and 100 pF at fast_hot is 6.25 dB at worst on the seeds of gain_margin_keeper, 0.25 dB over its 6 dB; on the seeds drawn before ctrl gained the monitor's and2 two gave 5.63 and 5.94 dB.
+- The supply monitor compares with vref, so vref must be valid before vin reaches 1.45 V; the benches hold it at 0.6 V from the start.
 - The load step keeps 37 mV of its 300 mV undershoot limit at fast_hot with 20 pF, and misses the 200 mV aimed at by the project's stretch rows, undershoot_target by 63 mV and overshoot_target by 8 mV (signoff/pending).
 - The core is 269.8 um wide, over the 200 um planned, and the drawn keeper's mirror node is 0.18 pF, over the 0.13 pF aimed at (signoff/pending).
 - The leaves are not yet placed together: the nets between them carry estimated wire loads, and the pass array's strap resistance is reckoned by hand.
