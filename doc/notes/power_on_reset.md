@@ -18,4 +18,15 @@ The input bridges of benches/trim_logic.inc read each input as a fraction of vin
 
 ## Mismatch seeds drawn anew
 
-ngspice draws mismatch device by device in the order of the netlist, and ctrl comes before the core in ldo. The and2 therefore moved every seed's draw: the codes of seeds 1 to 7 at typical went from 7, 15, 17, 20, 15, 15, 14 to 17, 13, 17, 16, 16, 19, 12. The monitor is placed last in ldo and in benches/forced_ldo.inc, so its own devices move no other draw. Every row on seeds is judged on the new draw. gain_margin_keeper, which missed 6 dB on two of the old seeds (5.63 and 5.94 dB at fast_hot, no load, 100 pF), gives 6.25 dB at worst on the new ones (`signoff sim signoff/ldo.toml loop --corner typical,slow_cold,fast_hot --samples 3 --at iload=0,52u --at cload=20p,100p`, with the monitor's schematic), so its margin is thin rather than mended.
+ngspice draws mismatch device by device in the order of the netlist, and ctrl comes before the core in ldo. The and2 therefore moved every seed's draw: the codes of seeds 1 to 7 at typical went from 7, 15, 17, 20, 15, 15, 14 to 17, 13, 17, 16, 16, 19, 12. The monitor is placed last in ldo and in benches/forced_ldo.inc, so its own devices move no other draw. Every row on seeds is judged on the new draw. The clean clone's `signoff run signoff/ldo.toml` on commit 72fb58e gave:
+
+| row | earlier draw | new draw |
+|---|---|---|
+| gain_margin_keeper (dB, at least 6) | 5.63, fast_hot, no load, sample 2 | 6.25, fast_hot, 52 uA, sample 3 |
+| model_code_typical and model_code (LSB, at most 1) | 0 | 1, typical sample 6 and fast_hot sample 2 |
+| model_error_typical and model_error (mV, at most 1.5) | 0.50 | 2.44 and 2.65 on those seeds |
+| trim_error_typical and trim_error (mV, at most 10) | 2.59 and 3.25 | 2.81 and 2.86 |
+| trim_drift and trim_drift_corners (mV, at most 10) | 5.27 and 6.49 | 4.81 and 3.21 |
+| undershoot_seeds and overshoot_seeds (mV, at most 300) | 265 and 210 | 269 and 214 |
+
+gain_margin_keeper is met on the new seeds, so its margin is thin rather than mended. On two seeds the transistors' search ends one code above the model's (18 against 19 and 13 against 14), so the model's error rows miss and stand in signoff/pending. A scratch run of the model bench at typical seed 6 with the monitor replaced by a tie to vin gave the same two codes, so the monitor's devices are not the cause. That run's start-up deck, rerun by hand with the earlier bridges (inputs against half of vdd, outputs to vdd), also ends at code 19 with 2.55 mV, so neither the monitor nor the bridges move the decision; it belongs to the seed.
