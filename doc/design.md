@@ -266,4 +266,4 @@ Against the run with the core alone drawn (the previous version of doc/extractio
 
 One start-up run of the whole circuit with its logic, 80 us at slow_cold, takes 4.0 s of CPU (ngspice by hand on the sign-off deck of that corner, with the sign-off init). CI makes 19 start-up runs (three nominal corners, ten typical seeds and three seeds at each other corner), one quiescent run and 16 drift points of four ngspice runs each, and for the planted faults reruns the phase margin row and the function row at every corner, the quiescent row and the logic bench once. The model bench adds 16 runs of one start-up and two block runs each. Its calibration run, two sweeps at each of six codes and about 2,500 operating points in all, is the longest part: the whole bench took 55 s for typical seed 1 on an idle machine, timed with `time`. `bash .ci/run` on a clean clone of commit cd320f7, with every analog block drawn, took 16 min 32 s of wall time on 8 cores, against an aim of 30 minutes, from the run's start and end. It draws the five leaves (`make layout`), runs the 139 tests in 37 s, and signs off each configuration, from the check lines of that run: signoff/bias.toml (drc 4 s, lvs, extraction and its row 1 s each), signoff/core.toml (drc 7 s, lvs and extraction 2 s each, the DAC's range 27 s, its layout fault 4 s), signoff/divider.toml (drc 5 s, lvs, extraction and its row 1 s each, its layout fault 2 s), signoff/keeper.toml (drc 5 s, lvs and extraction 1 s each, its rows 15 s), signoff/ldo.toml on the five extractions (rows 739 s with the flow, the four planted faults 55 s) and signoff/pass.toml (drc 6 s, lvs and extraction 1 s each, its row 85 s). With the core alone drawn it had taken 5 min 42 s, with the regulator's rows at 258 s; what makes up the rise of the rows was not run apart. With the lift of MF2's held nodes, the supply-rise boost and the power-on and sag rows, `bash .ci/run` on a clean clone of commit 3bd1a3f took 40 min 45 s of wall time on 8 cores, with the regulator's rows at 2016 s and its five planted faults at 181 s; short probe runs of the sag bench shared the machine during part of it. `make spread`, outside CI, took 68 minutes of wall time on 8 cores for its 600 seeds and the two-seed base run.
 
-With the supply monitor's rows, `bash .ci/run` on a clean clone of commit 72fb58e took 82 minutes on 8 cores up to the end of the regulator's configuration, whose rows took 4471 s and its six planted faults 319 s; the slow power-on's 17 runs of up to 721 us of the whole circuit are the largest addition. That run stopped there on the two model rows now in signoff/pending.
+With the supply monitor's rows, `bash .ci/run` on a clean clone of commit 72fb58e took 82 minutes on 8 cores up to the end of the regulator's configuration, whose rows took 4471 s and its six planted faults 319 s; the slow power-on's 17 runs, of up to 701 us of the whole circuit each, are the longest of the added runs. That run stopped there on the two model rows now in signoff/pending.
