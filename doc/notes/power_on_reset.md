@@ -6,7 +6,7 @@ trim_sar's en is the AND of the en pin and the supply monitor's good, taken in c
 |---|---|---|---|
 | rising | 1.500 V | 1.476 to 1.513 V | above the floor below, at most 1.60 V |
 | falling, search running | 1.470 V | 33 to 38 mV under the rising one | a few tens of mV under it |
-| falling, code held | 1.170 V | 1.150 to 1.178 V | at most 1.27 V, under the 1.23 V at which the pass device still holds vout near 1.2 V at 1 mA, ss, -40 C |
+| falling, code held | 1.170 V | 1.150 to 1.178 V | at most 1.27 V, under the level at which the pass device still holds vout near 1.2 V at 1 mA (about 1.23 V at ss, -40 C, by hand) |
 
 ## Floor of the rising threshold
 
