@@ -7,7 +7,7 @@ read against half of vin, since the logic runs on it.
 from pathlib import Path
 
 from peakstep import startup
-from peakstep.measure import MeasureError, command, read_rows, window_average
+from peakstep.measure import MeasureError, command, window_average
 
 COLUMNS = ("vin", "vout", "ready", "cal", "sar_en", "trim0", "trim1", "trim2", "trim3", "trim4")
 EDGE = 1e-6
@@ -21,11 +21,6 @@ BENCHES = {
     "supply_sag_deep": (70e-6, 20e-6, 193e-6),
     "supply_sag_search": (11e-6, 5e-6, 119e-6),
 }
-
-
-def read_waveform(path):
-    return [{"time": words[0]} | {name: words[2 * k + 1] for k, name in enumerate(COLUMNS)}
-            for words in read_rows(path, 2 * len(COLUMNS))]
 
 
 def high(row, name):
@@ -82,7 +77,7 @@ def main(folder):
     name = present[0]
     sag_at, low, stop = BENCHES[name]
     back = sag_at + 2 * EDGE + low
-    rows = read_waveform(Path(folder, f"{name}_wave.txt"))
+    rows = startup.read_waveform(Path(folder, f"{name}_wave.txt"), COLUMNS)
     if rows[-1]["time"] < stop * (1 - 1e-6):
         raise MeasureError(f"{name}: the run stops before {stop * 1e6:g} us")
     measure = held if name == "supply_sag_held" else rerun

@@ -12,10 +12,10 @@ SETTLED_WINDOW = 2e-6
 COLUMNS = ("vout", "ready", "cal", "trim0", "trim1", "trim2", "trim3", "trim4")
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     """One dictionary a row of wrdata output, which holds a time and a value for each of the columns."""
-    return [{"time": words[0]} | {name: words[2 * k + 1] for k, name in enumerate(COLUMNS)}
-            for words in read_rows(path, 2 * len(COLUMNS))]
+    return [{"time": words[0]} | {name: words[2 * k + 1] for k, name in enumerate(columns)}
+            for words in read_rows(path, 2 * len(columns))]
 
 
 def held_code(row, vdd):
