@@ -387,3 +387,9 @@ now. A row whose cover is not built says so.
        the divider moves the rising threshold by about 5 %.
      - the monitor's rows; the planted fault monitor_tap_shift (the tap one strip up, in the
        schematic and the layout script) gives 1.410 to 1.455 V and fails monitor_rise.
+   * - U6
+     - With en tied to vin, a vref that follows vin lets the search run below the rising
+       threshold, or keeps ready high in a deep sag.
+     - serious
+     - Datasheet: vref at 0.6 V before vin rises and through sags.
+     - Not built.

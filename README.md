@@ -84,7 +84,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` on this tree unless
 | undershoot, both edges (stretch, missed) | 200 mV | 263 mV | fast_hot, 20 pF | extracted leaves |
 | overshoot, both edges (stretch, missed) | 200 mV | 208 mV | fast_hot, 20 pF | extracted leaves |
 
-The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the gain margin, the ring and the step to no load, the supply current with no load, the power-on from a fast and a slow supply ramp, the supply sags and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. A resistor in series with C2 puts a zero under the non-dominant pair, so the loop is damped at light load as well as stable by its phase margin: the gain margin, the ring of a 10 uA step and the settling after a step to no load have rows beside the phase margin (doc/notes/light_load_damping.md). The gain margin with no load and 100 pF at fast_hot is 6.25 dB at worst on the seeds as now drawn, and was 5.63 and 5.94 dB on two seeds of the earlier draw, before ctrl's and2 moved every seed's mismatch (doc/notes/power_on_reset.md), so its margin is thin. A supply monitor holds the logic in reset until vin passes 1.50 V, so that en may be tied to vin: the search then runs on a supply that serves it, a sag which the regulator rides through keeps the code, and a deeper sag or one during the search makes the regulator trim again (doc/notes/monitor.md, doc/notes/power_on_reset.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
+The rows with no load, at the keeper's threshold, on the step's seeds and at 200 mV, the gain margin, the ring and the step to no load, the supply current with no load, the power-on from a fast and a slow supply ramp, the supply sags and the rows of the leaves alone are the project's own, below the specified minimum load or beyond the specified rows. A keeper holds the pass current up at light load, so the loop keeps 45 degrees from no load at every corner with 20 and 100 pF (`make light-load`, extracted leaves), and the regulator has no minimum load. A resistor in series with C2 puts a zero under the non-dominant pair, so the loop is damped at light load as well as stable by its phase margin: the gain margin, the ring of a 10 uA step and the settling after a step to no load have rows beside the phase margin (doc/notes/light_load_damping.md). The gain margin with no load and 100 pF at fast_hot is 6.25 dB at worst on the seeds as now drawn, and was 5.63 and 5.94 dB on two seeds of the earlier draw, before ctrl's and2 moved every seed's mismatch (doc/notes/power_on_reset.md), so its margin is thin. A supply monitor holds the logic in reset until vin passes 1.50 V, so that en may be tied to vin, provided vref is at 0.6 V before vin rises and through every sag (the datasheet's Limitations): the search then runs on a supply that serves it, a sag which the regulator rides through keeps the code, and a deeper sag or one during the search makes the regulator trim again (doc/notes/monitor.md, doc/notes/power_on_reset.md). The blocks at the crossings of the ranges are in doc/crossings.md and the loop's mismatch in doc/mismatch.md, both on the schematic.
 
 The model's rows compare its prediction with the same seed's start-up with every leaf extracted, and the spread's figures come from doc/spread.csv (`make spread`, outside CI, last run with the core alone drawn); doc/design.md describes both. The slacks and violations come from the kit's stock OpenROAD flow on sky130_fd_sc_hd, run by the flow bench, with the slow Liberty at ss, -40 C, 1.60 V and the fast one at ff, -40 C, 1.95 V. What is not met stands in signoff/pending, and CI prints that list.
 
@@ -124,11 +124,11 @@ The start-up plot is made by `make startup` (peakstep/plot.py, from the typical 
 | vin | supply, 1.65 to 1.95 V, shared with the pixel array; 10.47 uA less load at 100 uA and typical, and at most 40.3 uA in all with no load (fast_hot; 29.2 uA at slow_cold, 34.7 uA at typical) | under 0.3 ohm from the supply to the pass array's vin plate |
 | vss | ground | carries only the idle current |
 | vout | 1.2 V to the readout logic, 20 to 100 pF of its own, from no load to 10 mA; the lowest load that keeps 45 degrees is 0 uA at every corner | under 0.5 ohm from the pin to the load |
-| vref | 0.6 V reference | the benches drive it through 10 kohm |
+| vref | 0.6 V reference; with en tied to vin it must be at 0.6 V before vin rises and through every sag (the datasheet's Limitations) | the benches drive it through 10 kohm |
 | ibias | 1 uA bias current into the regulator | |
 | cal, eq, trim[4:0] | calibration controls from trim_sar, through ctrl's kit cells | |
 | cmp | comparator decision to trim_sar | |
-| clk, en, ready | trim_sar's 1 MHz clock, which must run while ready is low; the enable, which may be tied to vin, since the supply monitor holds trim_sar in reset until vin passes 1.50 V; and the sign that the loop is closed | |
+| clk, en, ready | trim_sar's 1 MHz clock, which must run while ready is low; the enable, which may be tied to vin, since the supply monitor holds trim_sar in reset until vin passes 1.50 V, provided vref is at 0.6 V before vin rises and through every sag (the datasheet's Limitations); and the sign that the loop is closed | |
 
 The supply currents are the quiescent row and the loop bench's supply_no_load row of `signoff run signoff/ldo.toml`, and the lowest load is from `make light-load`, with every leaf extracted. The pass array's drawn straps and diffusion contacts, 0.595 ohm at vin and 0.606 ohm at vout by hand (doc/notes/pass_layout.md), are in series with it in the regulator's benches and in its own, and take 9 mV of the pass gate's 24 mV margin over its 0.35 V floor at 13 mA, ss, -40 C and 1.65 V (pass_gate_13m, `signoff run signoff/pass.toml`, 0.365 V). The vin limit keeps 11 mV of that margin; 1.11 ohm would bring pg to its floor. The vout limit holds the drop to the load under 0.5 mV at the 1 mA where the error after trim is judged, since the divider senses at the pin (doc/notes/pass.md).
 

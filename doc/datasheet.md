@@ -26,10 +26,10 @@ A two-stage error amplifier drives a PMOS pass device, so the loop has three gai
 | vin | supply | 1.65 to 1.95 V, shared with the pixel array; at most 40.3 uA with no load (fast_hot), 10.47 uA less load at 100 uA (typical) | under 0.3 ohm from the supply to the pass array's vin plate |
 | vss | ground | carries only the idle current | |
 | vout | output | 1.2 V, from no load to 10 mA, into 20 to 100 pF; the lowest load that keeps 45 degrees is 0 uA | under 0.5 ohm from the pin to the load |
-| vref | input | 0.6 V reference, driven through 10 kohm in every bench | |
+| vref | input | 0.6 V reference, driven through 10 kohm in every bench; with en tied to vin it must be at 0.6 V before vin rises and through every sag (Limitations) | |
 | ibias | input | 1 uA bias current into the regulator | |
 | clk | input | 1 MHz calibration clock of trim_sar; it must run while ready is low, and may stop once ready is high | |
-| en | input | enable, active high; low returns trim_sar to the off state. It may be driven by logic on vin or tied to vin, since the supply monitor holds trim_sar in reset below its rising threshold (Supply ramps and sags) | |
+| en | input | enable, active high; low returns trim_sar to the off state. It may be driven by logic on vin or tied to vin, since the supply monitor holds trim_sar in reset below its rising threshold (Supply ramps and sags), provided vref is at 0.6 V before vin rises and through every sag (Limitations) | |
 | ready | output | high once the loop is closed with the trimmed code | |
 | cal, eq, trim[4:0] | internal | calibration controls from trim_sar, through ctrl's kit cells | |
 | cmp | internal | comparator decision from ctrl's nand2 to trim_sar | |
@@ -147,13 +147,13 @@ The error rows hold |vout - 1.200 V| at 1 mA after the whole circuit has started
 
 One output LSB is about 2.7 mV at typical (two DAC units of 12.1 nA over gm1 of 18.2 uS, doubled by the divider). The DAC spans 17.0 mV either side at the input at slow_cold, where it is smallest, against the specification's 15 mV. The divider's mismatch is not trimmed and stays in the error after trim, with the rounding residual, the comparator's trip offset and the shift from calibration to regulation.
 
-The model (peakstep/model.py) predicts each seed's code and its error before and after trim from five quantities that block runs measure on the extracted core: the comparator's trip point, the five bit weights, the offset in regulation at 1 mA and the divider ratio. On the sixteen seeds of the sign-off run, with every analog block extracted, it finds the transistors' code on every seed and their error within 0.73 mV. `make spread` runs it on 200 seeds at each corner (doc/spread.csv); that run was made with the core alone drawn and the other blocks on their schematics, and is not repeated in CI. The error before trim is that of code 10000.
+The model (peakstep/model.py) predicts each seed's code and its error before and after trim from five quantities that block runs measure on the extracted core: the comparator's trip point, the five bit weights, the offset in regulation at 1 mA and the divider ratio. On the sixteen seeds of the sign-off run, with every analog block extracted, its code is within one LSB of the transistors' on every seed, and one LSB apart on typical sample 6 and fast_hot sample 2, where the two errors after trim differ by 2.44 and 2.65 mV against 1.5 mV, missed (Limitations). `make spread` runs it on 200 seeds at each corner (doc/spread.csv); that run was made with the core alone drawn and the other blocks on their schematics, and is not repeated in CI. The error before trim is that of code 10000.
 
 | corner | before trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, transistors: worst (mV), signoff run | codes, model |
 |---|---|---|---|---|
-| typical | 5.12 / 3.93 / 18.32 | 1.33 / 1.06 / 5.33 | 2.32 (ten seeds) | 9 to 20 |
-| slow_cold | 5.03 / 3.79 / 17.69 | 1.07 / 0.81 / 4.29 | 1.22 (three seeds) | 7 to 21 |
-| fast_hot | 5.24 / 4.08 / 18.58 | 1.92 / 1.26 / 6.04 | 3.14 (three seeds) | 10 to 19 |
+| typical | 5.12 / 3.93 / 18.32 | 1.33 / 1.06 / 5.33 | 2.81 (ten seeds) | 9 to 20 |
+| slow_cold | 5.03 / 3.79 / 17.69 | 1.07 / 0.81 / 4.29 | 2.86 at most (three seeds; the row's worst over slow_cold and fast_hot is at fast_hot) | 7 to 21 |
+| fast_hot | 5.24 / 4.08 / 18.58 | 1.92 / 1.26 / 6.04 | 2.86 (three seeds) | 10 to 19 |
 
 ![trim codes and errors over 200 seeds a corner](spread.png)
 
@@ -214,7 +214,7 @@ Both edges of the load step and a step from 5 mA to no load at fast_hot, the cor
 
 ## Supply ramps and sags
 
-en may be tied to vin. A supply monitor holds trim_sar in reset through ctrl's and2 until vin passes its rising threshold, so the search runs on a supply that serves it, and flops that power up in any state are cleared. Once the search runs, a fall of vin 35 mV under the rising threshold resets it, and once the code is held only a fall below 1.17 V does. Below that, ready falls and the regulator trims again when the supply returns, so the clock must run while ready is low.
+en may be tied to vin, provided vref is at 0.6 V before vin rises and through every sag (Limitations). A supply monitor holds trim_sar in reset through ctrl's and2 until vin passes its rising threshold, so the search runs on a supply that serves it, and flops that power up in any state are cleared. Once the search runs, a fall of vin 35 mV under the rising threshold resets it, and once the code is held only a fall below 1.17 V does. Below that, ready falls and the regulator trims again when the supply returns, so the clock must run while ready is low.
 
 | supply monitor, 16 seeds at every corner | limit | least | greatest |
 |---|---|---|---|
@@ -310,7 +310,7 @@ The divider: ten straight 0.69 by 160 um res_high_po strips, the halves interlea
 
 - The model's error after trim differs from the transistors' by 2.44 mV at typical seed 6 and 2.65 mV at fast_hot seed 2, against 1.5 mV, where the search on the transistors ends one code above the model's (signoff/pending).
 - The gain margin with no load and 100 pF at fast_hot is 6.25 dB at worst on the seeds of gain_margin_keeper, 0.25 dB over its 6 dB; on the seeds drawn before ctrl gained the monitor's and2 two gave 5.63 and 5.94 dB.
-- The supply monitor compares with vref, so vref must be valid before vin reaches 1.45 V; the benches hold it at 0.6 V from the start.
+- The supply monitor compares 0.4 vin with vref, so it holds trim_sar in reset only while vref is above 0.4 vin. With en tied to vin, vref must be at 0.6 V before vin rises and through every sag, as in the benches; otherwise en must be held low until vref is at 0.6 V. With a vref that rises with vin, the search runs far below the rising threshold, and on a mismatch sample at fast_hot it held a code that missed the error row's 10 mV. With one that sags with vin, ready stays high through a deep sag.
 - The load step keeps 37 mV of its 300 mV undershoot limit at fast_hot with 20 pF, and misses the 200 mV aimed at by the project's stretch rows, undershoot_target by 63 mV and overshoot_target by 8 mV (signoff/pending).
 - The core is 269.8 um wide, over the 200 um planned, and the drawn keeper's mirror node is 0.18 pF, over the 0.13 pF aimed at (signoff/pending).
 - The leaves are not yet placed together: the nets between them carry estimated wire loads, and the pass array's strap resistance is reckoned by hand.

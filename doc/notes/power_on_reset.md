@@ -1,6 +1,6 @@
 # Power-on reset from the supply monitor
 
-trim_sar's en is the AND of the en pin and the supply monitor's good, taken in ctrl by a kit and2 (sar_en). The monitor holds good low from vin = 0 V until vin passes its rising threshold, so the logic is held in reset while the supply cannot serve the search, even with en tied to vin and with flops that power up in any state. The monitor's held input is cal_b: while the search runs, good falls 35 mV under the rising threshold, and once the code is held it falls only below 1.17 V. A sag that the regulator rides through therefore keeps the code with the clock stopped, and a deeper one resets the logic, so ready falls and the search runs again when the supply returns. The clock must run while ready is low. The block itself is described in doc/notes/monitor.md.
+trim_sar's en is the AND of the en pin and the supply monitor's good, taken in ctrl by a kit and2 (sar_en). The monitor holds good low from vin = 0 V until vin passes its rising threshold, so the logic is held in reset while the supply cannot serve the search, even with en tied to vin and with flops that power up in any state. It compares its tap at 0.4 vin with vref, so it holds the reset only while vref is above 0.4 vin: with en tied to vin, vref must be at 0.6 V before vin rises and through every sag, as in the benches (the datasheet's Limitations). The monitor's held input is cal_b: while the search runs, good falls 35 mV under the rising threshold, and once the code is held it falls only below 1.17 V. A sag that the regulator rides through therefore keeps the code with the clock stopped, and a deeper one resets the logic, so ready falls and the search runs again when the supply returns. The clock must run while ready is low. The block itself is described in doc/notes/monitor.md.
 
 | threshold | design | every corner and seed (monitor rows) | window |
 |---|---|---|---|
