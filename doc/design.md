@@ -112,7 +112,7 @@ The error before trim is error(10000), and the error after trim is error at the 
 
 Each trip point comes from a sweep in 1 mV steps over +-60 mV and a second in 10 uV steps over +-1.5 mV about the first crossing. cmp falls from 90 to 10 % of the supply within 46 uV (a scratch run on the extracted core, typical seed 1), so a coarse sweep alone misplaced the trip points by up to a tenth of an LSB (doc/notes/model_trip_resolution.md).
 
-The model bench (`model`, a command bench of signoff/ldo.toml) runs both block runs and the whole circuit's start-up for each seed and prints the differences of code and error. Its decks hold the same ldo instance first, and ngspice draws mismatch device by device in netlist order, so the three runs share one draw. Each prints the threshold shift (delvto) of the core's first transistor, and the bench fails if they differ. The bench's start-up runs also reproduce the start-up bench's runs of the same seeds, with the same codes and errors to five digits. In `signoff run signoff/ldo.toml` the model's code is within one LSB of the transistors' on every one of the 16 seeds, and one LSB apart on typical sample 6 and fast_hot sample 2, where the errors differ by 2.44 and 2.65 mV against 1.5 mV, missed (signoff/pending). On the seeds drawn before ctrl gained the monitor's and2, in an earlier sign-off run, the model's error was the higher one on 12 of the 16; it was the lower one on 15 before the keeper, MF2's split pull device, its supply cancellation and the new C2, and which of them moved it was not run apart. The transistors' error is read at the end of an 80 us start-up, and in the extracted start-up run of typical seed 1 (`make shift`, before en's synchronizer) vout was still falling by 4.5 uV a microsecond there and lay 0.44 mV above the operating point of the same code. The cause of that slow tail was not run apart.
+The model bench (`model`, a command bench of signoff/ldo.toml) runs both block runs and the whole circuit's start-up for each seed and prints the differences of code and error. Its decks hold the same ldo instance first, and ngspice draws mismatch device by device in netlist order, so the three runs share one draw. Each prints the threshold shift (delvto) of the core's first transistor, and the bench fails if they differ. The bench's start-up runs also reproduce the start-up bench's runs of the same seeds, with the same codes and errors to five digits. In `signoff run signoff/ldo.toml` the model's code is within one LSB of the transistors' on every one of the 16 seeds, and one LSB apart on typical sample 6 and fast_hot sample 2, where the errors differ by 2.44 and 2.65 mV against 1.5 mV, missed (signoff/pending). On the seeds drawn before ctrl gained the monitor's and2, in the sign-off run whose figures commit d2eba61 recorded, the model's error was the higher one on 12 of the 16; it was the lower one on 15 before the keeper, MF2's split pull device, its supply cancellation and the new C2, and which of them moved it was not run apart. The transistors' error is read at the end of an 80 us start-up, and in the extracted start-up run of typical seed 1 (`make shift`, before en's synchronizer) vout was still falling by 4.5 uV a microsecond there and lay 0.44 mV above the operating point of the same code. The cause of that slow tail was not run apart.
 
 `make spread` runs the block runs of seeds 1 to 200 at each corner and writes doc/spread.csv and doc/spread.png. It takes its headers and netlists from a two-seed run of the model bench and checks that its own seeds 1 and 2 give the same trip points. With code 10000 the worst seed is 17.7 to 18.6 mV from 1.200 V, and after trim 5.33 mV at typical, 4.29 mV at slow_cold and 6.04 mV at fast_hot, where the output LSB is largest. The codes found lie between 7 and 21.
 
