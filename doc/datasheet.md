@@ -152,7 +152,7 @@ The model (peakstep/model.py) predicts each seed's code and its error before and
 | corner | before trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, model, 200 seeds: mean / sigma / worst (mV) | after trim, transistors: worst (mV), signoff run | codes, model |
 |---|---|---|---|---|
 | typical | 5.12 / 3.93 / 18.32 | 1.33 / 1.06 / 5.33 | 2.81 (ten seeds) | 9 to 20 |
-| slow_cold | 5.03 / 3.79 / 17.69 | 1.07 / 0.81 / 4.29 | 2.86 at most (three seeds; the row's worst over slow_cold and fast_hot is at fast_hot) | 7 to 21 |
+| slow_cold | 5.03 / 3.79 / 17.69 | 1.07 / 0.81 / 4.29 | 0.62 (three seeds) | 7 to 21 |
 | fast_hot | 5.24 / 4.08 / 18.58 | 1.92 / 1.26 / 6.04 | 2.86 (three seeds) | 10 to 19 |
 
 ![trim codes and errors over 200 seeds a corner](spread.png)
